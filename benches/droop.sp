@@ -1,0 +1,85 @@
+Hold droop of both sampling capacitors with the column as the row leaves it
+.include spice/sampling_core.spice
+.param edge=1n
+.param offset=0.05
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd ibias 1u
+Rref vdd ibias 100Meg
+Vtrim_low trim_low 0 0
+Vtrim_high trim_high 0 {vdd}
+
+* COLUMN
+* Three rows: C1 at 0.2 V under a 0.5 V column, C1 at 0.5 V over a 0.2 V
+* column, then a shared row left floating. The source sits offset above each
+* level for the 5 uA load through 10 kOhm.
+Vcolumn source 0 PWL(0 {0.2+offset} 1.1u {0.2+offset} 2.1u {0.5+offset}
++ 26u {0.5+offset} 26.1u {0.5+offset} 27.1u {0.5+offset} 28.1u {0.2+offset}
++ 52u {0.2+offset} 52.1u {0.2+offset} 53.1u {0.2+offset} 54.1u {0.5+offset})
+Rcolumn source follower 10k
+XMSELECT follower pix_sel col 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cline col 0 1p
+
+* PHASES
+* The first two rows keep the pixel selected and rd2 closed for the whole
+* hold; the third runs SHARE and then lets the column float.
+Vs1 s1_source 0 PWL(0 0 {edge} {vdd} 1u {vdd} {1u+edge} 0
++ 26u 0 {26u+edge} {vdd} 27u {vdd} {27u+edge} 0 52u 0 {52u+edge} {vdd} 53u {vdd} {53u+edge} 0)
+Vs2 s2_source 0 PWL(0 0 2.5u 0 {2.5u+edge} {vdd} 3.5u {vdd} {3.5u+edge} 0
++ 28.5u 0 {28.5u+edge} {vdd} 29.5u {vdd} {29.5u+edge} 0 54.5u 0 {54.5u+edge} {vdd} 55.5u {vdd} {55.5u+edge} 0)
+Vshare share_source 0 PWL(0 0 56.5u 0 {56.5u+edge} {vdd} 57.5u {vdd} {57.5u+edge} 0)
+Vrd1 rd1_source 0 PWL(0 0 {edge} {vdd} 2.4u {vdd} {2.4u+edge} 0
++ 26u 0 {26u+edge} {vdd} 28.4u {vdd} {28.4u+edge} 0 52u 0 {52u+edge} {vdd} 54.4u {vdd} {54.4u+edge} 0)
+Vrd2 rd2_source 0 PWL(0 0 2.5u 0 {2.5u+edge} {vdd} 24.5u {vdd} {24.5u+edge} 0
++ 28.5u 0 {28.5u+edge} {vdd} 50.5u {vdd} {50.5u+edge} 0 54.5u 0 {54.5u+edge} {vdd} 57.5u {vdd} {57.5u+edge} 0)
+Vsel sel_source 0 PWL(0 0 {edge} {vdd} 24.5u {vdd} {24.5u+edge} 0
++ 26u 0 {26u+edge} {vdd} 50.5u {vdd} {50.5u+edge} 0 52u 0 {52u+edge} {vdd} 57.5u {vdd} {57.5u+edge} 0)
+Rs1 s1_source s1 1k
+Rs2 s2_source s2 1k
+Rshare share_source share 1k
+Rrd1 rd1_source rd1 1k
+Rrd2 rd2_source rd2 1k
+Rsel sel_source pix_sel 1k
+Rload sel_source load_en 1k
+Cselect pix_sel 0 5f
+
+* COLUMN READOUT
+Xbias ibias ib_load ib_buf vdd 0 bias
+Xload col load_en ib_load vdd 0 col_load
+Xcore col h1 h2 s1 s2 share vdd 0 sampling_core
+Xselector h1 h2 in rd1 rd2 vdd 0 selector
+Xbuffer in out out ib_buf trim_low trim_low trim_low trim_low trim_high vdd 0 buffer
+Cnext out 0 2p
+
+.control
+save v(h1) v(h2) v(col)
+tran 2n 78.5u
+
+* SELECTED COLUMN
+meas tran h1_low_start find v(h1) at=4u
+meas tran h1_low_end find v(h1) at=24u
+meas tran h2_high_start find v(h2) at=4u
+meas tran h2_high_end find v(h2) at=24u
+meas tran h1_high_start find v(h1) at=30u
+meas tran h1_high_end find v(h1) at=50u
+meas tran h2_low_start find v(h2) at=30u
+meas tran h2_low_end find v(h2) at=50u
+meas tran column_high find v(col) at=24u
+meas tran column_low find v(col) at=50u
+let c1_mv = 1e3*max(abs(h1_low_end - h1_low_start), abs(h1_high_end - h1_high_start))
+let c2_mv = 1e3*max(abs(h2_high_end - h2_high_start), abs(h2_low_end - h2_low_start))
+let droop_mv = max(c1_mv, c2_mv)
+print c1_mv c2_mv droop_mv
+
+* FLOATING COLUMN
+meas tran h1_idle_start find v(h1) at=58u
+meas tran h1_idle_end find v(h1) at=78u
+meas tran h2_idle_start find v(h2) at=58u
+meas tran h2_idle_end find v(h2) at=78u
+meas tran column_idle_start find v(col) at=58u
+meas tran column_idle_end find v(col) at=78u
+let idle_mv = 1e3*max(abs(h1_idle_end - h1_idle_start), abs(h2_idle_end - h2_idle_start))
+print idle_mv
+.endc
+.end

@@ -1,0 +1,29 @@
+* Gritta swing gain: two rows of 0.3 V swing at the dark level on a driven column
+.include spice/sampling_core.spice
+.include spice/column_analog.spice
+.include benches/phases.spice
+.include benches/drivencolumn.spice
+.include benches/levels.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 1u
+Rref vdd ibias 100Meg
+Vlevel1 level1 0 {dark_source-0.3}
+Vlevel2 level2 0 {dark_source}
+Xdrive col level1 level2 0 drivencolumn
+Xphase s1 s2 share rd1 rd2 pix_sel pix_rst load_en vdd 0 phases t0=1u
+Vtrim_low trim_low 0 0
+Vtrim_high trim_high 0 {vdd}
+Xcol col out ibias s1 s2 share rd1 rd2 load_en trim_low trim_low trim_low trim_low trim_high vdd 0 column_analog
+Cline col 0 1p
+Cnext out 0 2p
+Cpix pix_sel 0 5f
+Crst pix_rst 0 5f
+
+.save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
+.tran 2n 28u 0 100n
+.control
+run
+write rows.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)
+.endc
+.end

@@ -1,0 +1,61 @@
+* Gritta noise estimate: sampled column noise, read noise and shared read noise from .noise, with kT/C
+.include spice/sampling_core.spice
+.include spice/column_analog.spice
+.include benches/pixel3t.spice
+
+Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Voff off 0 0
+
+* TRACK: pixel follower and load into C1 through s1
+Vpd pd 0 {vdd-0.4} AC 1
+Xpixel col1 on pd vdd 0 pixel_readout
+Iref1 vdd ibias1 1u
+Rref1 vdd ibias1 100Meg
+Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_analog
+Cline1 col1 0 1p
+Cnext1 out1 0 2p
+
+* READ: C1 through the selector, column held by a quiet source
+Vcol2 col2 0 {vdd-1.0} AC 1
+Iref2 vdd ibias2 1u
+Rref2 vdd ibias2 100Meg
+Xread col2 out2 ibias2 on off off on off off off off off off on vdd 0 column_analog
+Cnext2 out2 0 2p
+
+* SHARED READ: C2 through the selector with the share switch closed
+* C1 is held by the quiet source, so the share switch noise counts at kT/C2, not kT/(2C).
+Vcol3 col3 0 {vdd-1.0} AC 1
+Iref3 vdd ibias3 1u
+Rref3 vdd ibias3 100Meg
+Xshare col3 out3 ibias3 on off on off on off off off off off on vdd 0 column_analog
+Cnext3 out3 0 2p
+
+.control
+* from 10 kHz, about five row periods; slower noise is taken as offset
+noise v(xtrack.h1) Vpd dec 20 10k 10g
+noise v(out2) Vcol2 dec 20 10k 10g
+noise v(out3) Vcol3 dec 20 10k 10g
+
+* SAMPLING WEIGHTS
+* v2 - v1 takes the column 2.5 us apart and the reads 2.1 us apart, so noise
+* that both see cancels as in correlated double sampling. (v1 + v2)/2 keeps it.
+setplot noise1
+let sample_swing = integ(onoise_spectrum^2*4*sin(pi*frequency*2.5e-6)^2)
+let sample_dc = integ(onoise_spectrum^2*cos(pi*frequency*2.5e-6)^2)
+let sample_one = integ(onoise_spectrum^2)
+setplot noise3
+let read_swing = integ(onoise_spectrum^2*4*sin(pi*frequency*2.1e-6)^2)
+let read_one = integ(onoise_spectrum^2)
+setplot noise5
+let share_one = integ(onoise_spectrum^2)
+let sample_uv = sqrt(noise1.sample_one[length(noise1.sample_one)-1])*1e6
+let read_uv = sqrt(noise3.read_one[length(noise3.read_one)-1])*1e6
+let share_uv = sqrt(share_one[length(share_one)-1])*1e6
+let ktc_uv = sqrt(1.380649e-23*300.15/1e-12)*1e6
+let swing_uv = sqrt(noise1.sample_swing[length(noise1.sample_swing)-1] + noise3.read_swing[length(noise3.read_swing)-1])*1e6
+let dc_uv = sqrt(noise1.sample_dc[length(noise1.sample_dc)-1] + share_one[length(share_one)-1])*1e6
+let check_uv = noise2.onoise_total*1e6
+print sample_uv check_uv read_uv share_uv ktc_uv swing_uv dc_uv
+.endc
+.end

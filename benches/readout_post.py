@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Row levels and tracking error of the readout bench, from its raw file."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from gritta import levels, rawfile  # noqa: E402
+
+ROWS = 9  # settling row and 8 levels
+STEADY = ("dark", "dim")  # rows 1 and 2 of the run from the steady level; row 0 primes
+
+
+def read_rows(path, vdd, count):
+    plot = rawfile.last(path)
+    waves = {"time": plot["time"], "col": plot["v(col)"], "out": plot["v(out)"]}
+    for name in ("s1", "s2", "rd1", "share"):
+        waves[name] = plot[f"v(xcol.{name})"]
+    found = levels.rows(waves, vdd)
+    if len(found) != count:
+        raise levels.LevelError(f"{path}: {len(found)} rows found, {count} expected")
+    return plot, waves, found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    plot, waves, found = read_rows(os.path.join(folder, "readout.raw"), vdd, ROWS)
+    measured = found[1:]
+    steady = read_rows(os.path.join(folder, "steady_rows"), vdd, 3)[2][1:]
+    worst, errors = levels.tracking(measured + steady, dark=0)
+
+    # PER LEVEL
+    names = [f"row{index}" for index in range(1, ROWS)] + [f"steady_{label}" for label in STEADY]
+    for name, row, (swing_error, dc_error) in zip(names, measured + steady, errors):
+        print(f"{name}_v1 = {row.out_v1:.6f}")
+        print(f"{name}_v2 = {row.out_v2:.6f}")
+        print(f"{name}_dc = {row.out_dc:.6f}")
+        print(f"{name}_swing_err_mv = {swing_error * 1e3:.4f}")
+        print(f"{name}_dc_err_mv = {dc_error * 1e3:.4f}")
+
+    # C2 ACROSS THE S2 EDGE AND V2 OVER RD2
+    time = plot["time"]
+    steps = [levels.sample(time, plot["v(xcol.xanalog.h2)"], row.t_s2 + 50e-9)
+             - levels.sample(time, waves["col"], row.t_s2) for row in measured]
+    drifts = [row.out_v2 - row.out_v2_start for row in measured]
+    print(f"s2_step_mv = {max(steps, key=abs) * 1e3:.4f}")
+    print(f"rd2_drift_mv = {max(drifts, key=abs) * 1e3:.4f}")
+    print(f"dark_offset_mv = {measured[0].dc_error * 1e3:.4f}")
+    print(f"lowest_col_v = {min(min(row.col_v1, row.col_v2) for row in measured):.4f}")
+    print(f"highest_col_v = {max(max(row.col_v1, row.col_v2) for row in measured + steady):.4f}")
+    print(f"track_err_mv = {worst * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+Design review of the column plan
+================================
+
+The plan was reviewed by reading and hand calculation before any design work, and nine faults were found (DR1 to DR9). A second reading of the plan and the specification later gave four more cases (R1 to R4). Each case below has its failing condition, its severity, the fix or the reason for none, and the test or run that covers it. The figures are schematic figures from the runs named in the last column, with the bench pixel and bench phases as the benches describe them. Where a case is not closed, the open item stands in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - DR1
+     - blocking
+     - ss_cold, a 150 pA row after another. The soft reset ends in subthreshold, so the column after reset and v1 may fall to the 0.2 V floor, the load's VDS,sat and the buffer's low end.
+     - Follower 4/0.15 and select 8/0.15 (nfet_01v8_lvt), sized against the photodiode node, since a wider follower adds gate capacitance that cuts the swing. The reset-gate supply above vdd, the plan's fallback, is not built.
+     - Pixel bench at ss_cold, two bright rows (``make pixel-headroom``): v1 = 0.232 V, load VDS = 0.232 V, column after reset 0.443 V. v1 holds the floor, the 0.5 V after-reset budget is missed by 57 mV, so the case stays open.
+   * - DR2
+     - blocking
+     - ss_cold, dark steady state. A pfet_01v8 pair cannot follow inputs up to the dark level.
+     - pfet_01v8_lvt pair in its own n-well tied to the pair's source. The dark steady level is found by simulation (0.49, 0.79 and 1.07 V at ss_cold, tt and ff_hot).
+     - Follower sweep (``make follower-crossings`` and the follower bench at tt): follows within 0.5 mV from 0.05 V to 0.95 V at ss_cold, 0.06 V to 1.20 V at tt, 0.15 V to above 1.4 V at ff_hot. Closed.
+   * - DR3
+     - major
+     - ff_hot, RD2 and SHARE. With pix_sel released after S2 the column falls to vss and the off sampling switches leak.
+     - pix_sel and load_en held to the end of SHARE by the sequencer. Bootstrapped switches with their gate at vss and the lower terminal at 0.19 V or more.
+     - Droop bench at ff_hot: 0.20 mV over 20 us for either capacitor (limit 1 mV), idle column 0.08 mV. The readout prints v2 at the start and end of RD2 (readout.rd2_drift_mv). Closed on the schematic, extraction open.
+   * - DR4
+     - major
+     - ss_cold, S2 to RD2. pix_sel and s2 on one edge let C2 follow a falling column.
+     - s2 opens 2 us before pix_sel falls, set by the sequencer's cycle table.
+     - Sequencer check at tt (tests/sequencer_check.py). The readout prints C2 against the column across the s2 edge (readout.s2_step_mv). The planted logic fault that releases pix_sel with s2 is not built yet.
+   * - DR5
+     - blocking
+     - Every corner, SHARE, 0.3 V swing. An input pair with its n-well at vdd draws 14 to 26 fF, an error of up to 2 mV.
+     - Pair in its own n-well on its source, and a cascode whose gate follows the input, so VSG and VSD stay constant and the gate charge does not move.
+     - Sharing bench: 3.9, 3.2 and 4.7 fF at tt, ss_cold and ff_hot (budget 6 fF). dclevel at every corner. Closed.
+   * - DR6
+     - blocking
+     - Any mismatch sample. A 5-step binary search never measures the neighbours of its last code, and a run from power-up trims the wrong error.
+     - Binary search and neighbour walk (gritta/trim.py), converged only at a measured local minimum, at most 8 measurements, one ngspice session a sample. Every measured row follows a primed row, and the trim row starts from the pixel's dark steady level.
+     - Trim bench (post_trim_offset, trim_converges) and the unit tests of tests/test_trim.py with a step of 0.2, 1.6 and -0.4 mV at 15 to 16 and offsets beyond both ends. 20 samples at tt: every sample converged, offsets from -0.37 to +0.38 mV.
+   * - DR7
+     - major
+     - ss_cold and ff_hot. A trim current taken from the tail gives a step that follows ID/gm.
+     - See R2: the LSB current comes from a replica pair held 37 mV apart, so it follows gm.
+     - trimdac bench: 0.809, 0.823 and 0.769 mV at tt, ss_cold and ff_hot. The trim bench prints the mean step, the 15 to 16 step and the span of every sample.
+   * - DR8
+     - major
+     - CI as a whole. The transistor-level sequencer makes whole-column runs slow.
+     - Sequencer as transistors only in the readout, with the clock running only around each row. Other benches use bench phases. One ngspice session a trim sample.
+     - Timings in doc/notes/ci-timing.md from the whole CI run.
+   * - DR9
+     - major
+     - 150 pA level, model_agreement. A one-input reset map ignores the photocurrent during reset.
+     - Belongs to the model, which is not built yet.
+     - Open (signoff/pending).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - R1
+     - major
+     - A dim pixel operates at the dark steady state, above the level after one reset, and the benches tested only the latter.
+     - Held in part. The steady level is found as the fixed point of a one-row map of the bench pixel (gritta/steady.py, and a replica pixel in the readout deck). It lies 15 to 46 mV above the level after one reset, not about 0.2 V, because the charge each row moves through the pixel limits the climb.
+     - The readout runs a dark and a 5 fA row from the steady level and holds them to the same limit. The trim runs on the steady dark row, and dclevel drives the column at the steady dark and 5 fA levels.
+   * - R2
+     - major
+     - A replica device at the pair's current density gives a step that follows ID/gm, like a tail mirror.
+     - Held. The LSB current is the current difference of a replica pair held 37 mV apart by a current through a poly resistor, so it follows gm.
+     - trimdac bench at every corner. A project row on the step and span is not entered yet (signoff/pending).
+   * - R3
+     - major
+     - Settling and droop rows with only an upper limit pass a large negative error.
+     - Held. settle.error_mv and droop.droop_mv are magnitudes, the largest over both step directions and both capacitors. readout.track_err_mv is the largest magnitude over the swing and DC errors of every row.
+     - tests/test_levels.py checks that errors keep their sign and that the worst is taken by magnitude in both orders.
+   * - R4
+     - major
+     - The model's 64 samples a level would record the soft-reset climb as noise.
+     - The model is not built yet. When it is, each level starts from the steady level of gritta/steady.py.
+     - Open (signoff/pending).
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - S1
+     - major
+     - ff_hot, a row whose column lies 0.6 V above the previous shared level. The buffer was still recovering from the input step when s1 opened, and its moving gate charge put C1 7 mV above the column: a DC-level error of 3.25 mV.
+     - See doc/notes/buffer-large-step.md.
+     - dclevel at ff_hot, and settle's full-range steps.

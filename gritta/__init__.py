@@ -1,0 +1,1 @@
+"""Measurement, trim and characterisation code of the Gritta column readout."""

@@ -1,0 +1,39 @@
+.subckt bootswitch in out clk vdd vss
+XMS in gate out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boosted Ron near 0.9 kOhm, 1 ns on 1 pF
+
+* BOOT CAPACITOR
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, a boost near 1.65 V at ff_hot that keeps the gate under 1.95 V to a hold node 0.3 V away
+XMCHG vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the boot capacitor to vdd in hold
+XMBOT bottom clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the bottom plate in hold
+
+* GATE SWITCHES
+* XMIN and XMDOWN sit in one p-well tied to the bottom plate, so neither sees
+* the boosted gate against vss.
+XMIN in gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lifts the bottom plate to the input
+XMDOWN gate pgate bottom bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, because only vdd less the input drives it when it pulls the gate to the input
+XMTOP top pgate gate top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges the gate node in about 100 ps and loses to XMDOWN at turn-off
+
+* PGATE INVERTER
+* Its low rail is the bottom plate, so XMTOP and XMDOWN see at most the boost.
+XMPGP pgate clkf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so clkf kicks pgate least
+XMPGN pgate clkf bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps pgate on the bottom plate while tracking
+
+* CLOCK BUFFER
+* clkb lags pgate by 0.35 to 0.75 ns over the corners. The gate then rises
+* before the bottom plate is released, and falls to the input before the plate
+* is grounded, so the plate never floats below vss. The delay stages are slowed
+* by gate loads rather than long channels, because a slow stage behind a fast
+* edge kicks its output well past the rails.
+XMI1P clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI1N clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+XMI2P clkf clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI2N clkf clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+XMI3P delay1 clkf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI3N delay1 clkf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+XMD1 vss delay1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 34 fF of gate load
+XMI4P delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI4N delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+XMD2 vss delay2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMD1
+XMI5P clkb delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI5N clkb delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+.ends bootswitch

@@ -1,0 +1,40 @@
+.subckt sampling_core col h1 h2 s1 s2 share vdd vss
+XSW1 col h1 s1 vdd vss bootswitch
+XSW2 col h2 s2 vdd vss bootswitch
+XSHARE h1 h2 share vdd vss share_switch
+
+* SAMPLING CAPACITORS
+* Inner rows of the array are ABBA and BAAB, one unit per position.
+XC1A h1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF at 2 fF/um2 with the 0.15 um edge allowance
+XC2A h2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC2B h2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC1B h1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC2C h2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC1C h1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC1D h1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XC2D h2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+
+* DUMMY RING
+* Both plates are tied to vss, as drawn around the eight active units.
+XDUMMY01 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY02 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY03 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY04 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY05 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY06 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY07 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY08 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY09 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY10 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY11 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY12 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY13 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY14 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY15 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+XDUMMY16 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
+
+* WIRE ESTIMATES
+Cwire_h1 h1 vss 15f $ top-plate route through the array, about 150 um
+Cwire_h2 h2 vss 15f $ same route length as h1
+Cwire_col col vss 5f $ core input to both switches, about 50 um
+.ends sampling_core

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Installs what the build and the tests use that a fresh machine may lack.
+set -euo pipefail
+
+missing=()
+for tool in make patch; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if ((${#missing[@]})); then
+    apt-get update
+    apt-get install -y --no-install-recommends "${missing[@]}"
+fi
+
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy
+
+# Tools of the machine image, which no registry serves
+for tool in ngspice yosys signoff; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+python3 -c "import ctypes.util, sys; sys.exit(ctypes.util.find_library('ngspice') is None)" \
+    || { echo "setup: libngspice is not installed" >&2; exit 1; }

@@ -1,0 +1,96 @@
+# Gritta
+
+Gritta is a column-readout macro for a low-light fluorescence image sensor in SKY130. For every row it samples a 3T pixel's column at the end of integration (v1, on C1) and after the pixel's soft reset (v2, on C2), both 1 pF MIM capacitors behind bootstrapped switches. One trimmed buffer then reads v1, v2 and the DC level (v1+v2)/2, which a switch between C1 and C2 makes by charge sharing, with no amplifier and no reference. The DC level is the more sensitive output at the lowest light, because the soft reset leaves the pixel's level dependent on its photocurrent (CMOS-Based Active Pixel for Low-Light-Level Detection, Section II-B).
+
+```
+ bench pixel          gritta_column
+ +-------+  col  +------------+ h1  +------+
+ |  3T   |---+---| bootswitch |--+--| rd1  |--+
+ | + PD  |   |   +------------+  C1 +------+  |  in  +-------------+
+ +-------+   |                 |share          +-----| buffer      |--- out --> 2 pF
+    ^        |   +------------+  C2 +------+  |      | trim[4:0]   |
+ pix_sel     +---| bootswitch |--+--| rd2  |--+      +-------------+
+ pix_rst     |   +------------+     +------+
+          col_load 5 uA (steered off between rows)
+ ibias 1 uA --> bias --> col_load, buffer
+ clk, rst_n, start --> sequencer --> s1, s2, share, rd1, rd2, pix_sel, pix_rst, load_en, phase
+```
+
+## Blocks
+
+Every analog block is a hand-written SPICE subcircuit under spice/, with the reason for each size beside the device. The sizes come from the gm/ID and switch tables in tables/, which tools/gmid.py makes with ngspice (`make tables`).
+
+| Block | File | Contents |
+|---|---|---|
+| col_load | spice/col_load.spice | 5 uA long-channel load from a filtered mirror, steered to vdd between rows |
+| bias | spice/bias.spice | mirrors from the 1 uA reference to the load and the buffer |
+| bootswitch | spice/bootswitch.spice | bootstrapped nfet_01v8 sample switch with its own clock buffer |
+| share_switch | spice/share_switch.spice | NMOS share switch with half-size dummies |
+| selector | spice/selector.spice | two nfet_01v8_lvt read switches, rd1 and rd2 |
+| buffer | spice/buffer.spice | pfet_01v8_lvt pair in its own n-well on a bootstrapped cascode, Miller second stage with class-AB output sources, 5-bit trim whose LSB current follows gm |
+| sampling_core | spice/sampling_core.spice | C1 and C2 as four 0.25 pF units each, sixteen dummy units, both bootswitches and the share switch |
+| column_analog | spice/column_analog.spice | the analog column with its estimated wire loads |
+| sequencer | rtl/sequencer.sv | row sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
+| gritta_column | spice/gritta_column.spice | the top: column_analog and the sequencer |
+
+## Row sequence
+
+A `start` pulse runs one row on the 10 MHz clock. Every phase is a whole number of cycles, counted from the edge that takes `start`.
+
+| Cycles | Closed or asserted | Output |
+|---|---|---|
+| 0 to 10 | pix_sel, load_en, s1, rd1 | buffer follows the column |
+| 11 to 21 | pix_sel, load_en, pix_rst, rd1 | v1 |
+| 21 to 24 | pix_sel, load_en, rd1 | v1 |
+| 25 to 35 | pix_sel, load_en, s2, rd2 | buffer follows the column |
+| 35 to 45 | pix_sel, load_en, rd2 | v2 |
+| 45 to 55 | pix_sel, load_en, share, rd2 | (v1+v2)/2 |
+
+The integration time is the `start` period less 1.1 us, so the benches run rows every 21.1 us for 20 us of integration. `phase[1:0]` tells the next stage which level is on `out` (0 idle, 1 v1, 2 v2, 3 DC level).
+
+## Ports of gritta_column
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| col | analog in | column line from the pixel array |
+| out | analog out | v1, v2 and the DC level in turn, into a 2 pF next stage |
+| ibias | analog in | 1 uA reference current, sourced into the pin |
+| clk, rst_n, start | in | 10 MHz clock, active-low reset, row strobe |
+| trim0 to trim4 | in | offset trim code, trim4 the MSB; a higher code raises out |
+| pix_sel, pix_rst | out | row strobes for the pixel row driver |
+| phase0, phase1 | out | which level is on `out` |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine.
+
+On a fresh machine, the main job (the whole column with the pixel and the transistor-level sequencer at tt, printing v1, v2 and the DC level of each of the 8 levels) is
+
+```
+tools/setup.sh && make readout
+```
+
+and the tests (unit tests, the sequencer check and `signoff run`, whole) are
+
+```
+tools/setup.sh && make check
+```
+
+which is what `.ci/run` calls.
+
+| Make target | What it does |
+|---|---|
+| rtl | synthesises the sequencer and writes it as a subcircuit of kit cells |
+| unit | unit tests of the raw reader, the row extractor and the trim search |
+| sequencer-check | the sequencer's transistors at tt, every edge and phase code checked |
+| signoff | `signoff run` on signoff/gritta.toml, then signoff/pending |
+| readout | the main job above |
+| tables | the gm/ID and switch tables |
+| pixel-headroom, follower-crossings | design-review runs outside CI |
+
+Design notes, one for each failure met and its fix, are in doc/notes/, and the review of the plan with its status is doc/design_review.rst.

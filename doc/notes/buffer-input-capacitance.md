@@ -1,0 +1,29 @@
+# Buffer effective input capacitance
+
+The sharing testbench now gives an effective input capacitance, with the selector and its 0.5 fF wire estimate, of 4.29 fF at tt and 4.62 fF at ff_hot against the 6 fF budget (`signoff sim signoff/gritta.toml sharing --corner tt`, `--corner ff_hot`). The first-cut netlist gave 7.61 fF and 7.91 fF when run by hand through the same deck. At ss_cold the figure is 10.7 fF (first cut 17.9 fF), because the testbench reads levels up to vdd - 0.8 V (0.91 V), which is 0.4 V above the dark steady level of the column there. The buffer top at ss_cold is 0.95 V, so the tail is already squeezed at those levels.
+
+## Cause
+
+The gate charge of the pair (about 0.7 pF) is bootstrapped only while VSG stays constant. In the first cut VSG moved by 5.5 mV per volt of input. About two thirds came from the pair itself, because its drains sat at the fixed mirror voltage and its VSD followed the input, and one third from the tail current changing with its own VSD.
+
+## Fix
+
+- A bootstrapped cascode (XMC1, XMC2) holds the pair VSD at about 0.28 V. Its gate (node cascode) sits a 0.2 V resistor drop (XRSH, 1 uA) and one replica diode (XMCD) below the tail, so the diode cancels the VSG of the cascodes.
+- The cascodes sit in their own wells tied to their sources, so body effect does not move them.
+- The tail units moved from L 2 to L 4, which halves the current change with VSD.
+- XCB (2 pF across the shift) makes the cascode gate follow an input step at once.
+
+A hand-run small-signal sweep of the follower alone (input current at 10 kHz) gives these values in fF:
+
+| Input (V) | 0.2 | 0.3 | 0.4 | 0.6 | 0.8 | 0.9 | 1.0 |
+|---|---|---|---|---|---|---|---|
+| tt, first cut | 7.6 | 5.7 | 5.1 | 4.9 | 5.4 | 6.5 | 11.5 |
+| tt, now | 20.9 | 4.9 | 3.2 | 2.8 | 3.1 | 3.7 | 6.6 |
+| ff_hot, first cut | 24.6 | 10.1 | 6.7 | 5.2 | 5.1 | 5.3 | 5.7 |
+| ff_hot, now | 51.5 | 10.0 | 4.4 | 3.3 | 3.1 | 3.1 | 3.3 |
+| ss_cold, first cut | 5.0 | 4.6 | 4.5 | 5.1 | 15.0 | 174 | 364 |
+| ss_cold, now | 15.2 | 3.8 | 2.8 | 2.8 | 9.0 | 118 | 426 |
+
+Below about 0.3 V the bleed sink XMSK runs out of headroom, the cascodes drop into triode and the input capacitance is larger than in the first cut. This does not reach the shared level, because the share step runs from v2 down to (v1 + v2)/2, and v2 is a level after reset (at least 0.5 V), so the capacitance that counts lies above about 0.35 V.
+
+Note that the sharing figure contains any error that grows with the swing, and not only the input capacitance. A slow settling tail shows up there too (see the settling-tail note).
