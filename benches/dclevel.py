@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gritta import column, trim  # noqa: E402
+from gritta import column  # noqa: E402
 
 START_CODE = 16
 LOWEST = 0.2  # lowest level a hold sees
@@ -24,14 +24,7 @@ def main():
     top = dark_v2 + SOURCE_DROP
     runner = column.open_session("driven", folder, code=START_CODE, levels_v=(top, top))
 
-    runner.set_code(START_CODE)
-    runner.next_row()
-
-    def measure(code):
-        runner.set_code(code)
-        return runner.next_row().dc_error * 1e3
-
-    result = trim.search(measure)
+    result = runner.trim(START_CODE)
     runner.set_code(result.code)
 
     # SWINGS AFTER TRIM

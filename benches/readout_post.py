@@ -6,29 +6,18 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gritta import levels, rawfile  # noqa: E402
+from gritta import levels  # noqa: E402
 
 ROWS = 9  # settling row and 8 levels
 STEADY = ("dark", "dim")  # rows 1 and 2 of the run from the steady level; row 0 primes
 
 
-def read_rows(path, vdd, count):
-    plot = rawfile.last(path)
-    waves = {"time": plot["time"], "col": plot["v(col)"], "out": plot["v(out)"]}
-    for name in ("s1", "s2", "rd1", "share"):
-        waves[name] = plot[f"v(xcol.{name})"]
-    found = levels.rows(waves, vdd)
-    if len(found) != count:
-        raise levels.LevelError(f"{path}: {len(found)} rows found, {count} expected")
-    return plot, waves, found
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plot, waves, found = read_rows(os.path.join(folder, "readout.raw"), vdd, ROWS)
+    plot, found = levels.raw_rows(os.path.join(folder, "readout.raw"), vdd, ROWS, "xcol.")
     measured = found[1:]
-    steady = read_rows(os.path.join(folder, "steady_rows"), vdd, 3)[2][1:]
+    steady = levels.raw_rows(os.path.join(folder, "steady_rows"), vdd, 3, "xcol.")[1][1:]
     worst, errors = levels.tracking(measured + steady, dark=0)
 
     # PER LEVEL
@@ -43,7 +32,7 @@ def main():
     # C2 ACROSS THE S2 EDGE AND V2 OVER RD2
     time = plot["time"]
     steps = [levels.sample(time, plot["v(xcol.xanalog.h2)"], row.t_s2 + 50e-9)
-             - levels.sample(time, waves["col"], row.t_s2) for row in measured]
+             - levels.sample(time, plot["v(col)"], row.t_s2) for row in measured]
     drifts = [row.out_v2 - row.out_v2_start for row in measured]
     print(f"s2_step_mv = {max(steps, key=abs) * 1e3:.4f}")
     print(f"rd2_drift_mv = {max(drifts, key=abs) * 1e3:.4f}")

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gritta import levels, rawfile  # noqa: E402
+from gritta import levels  # noqa: E402
 
 HOLD = 1e-12  # drawn C1 and C2
 
@@ -14,12 +14,7 @@ HOLD = 1e-12  # drawn C1 and C2
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plot = rawfile.last(os.path.join(folder, "rows.raw"))
-    waves = {name: plot[f"v({name})"] for name in ("col", "out", "s1", "s2", "rd1", "share")}
-    waves["time"] = plot["time"]
-    found = levels.rows(waves, vdd)
-    if len(found) != 4:
-        raise levels.LevelError(f"{len(found)} rows found, 4 expected")
+    _, found = levels.raw_rows(os.path.join(folder, "rows.raw"), vdd, 4)
     flat, *swung = found[1:]
     worst = 0.0
     for row in swung:

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gritta import column, trim  # noqa: E402
+from gritta import column  # noqa: E402
 
 START_CODE = 16
 
@@ -18,21 +18,14 @@ def main():
     photodiode, _ = column.steady(0.0, folder)
     runner = column.open_session("pixel", folder, code=START_CODE, pd_start=photodiode)
 
-    runner.set_code(START_CODE)
-    runner.next_row()
-
-    def measure(code):
-        runner.set_code(code)
-        return runner.next_row().dc_error * 1e3
-
-    result = trim.search(measure)
+    result = runner.trim(START_CODE)
     search_count = len(result.measured)
 
     # STEP AND SPAN
     steps = dict(result.measured)
     for code in (0, 15, 16, 31):
         if code not in steps:
-            steps[code] = measure(code)
+            steps[code] = runner.offset_mv(code)
 
     below = result.neighbour(-1)
     above = result.neighbour(+1)

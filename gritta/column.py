@@ -7,7 +7,7 @@ after the reset are set row by row.
 
 import os
 
-from . import levels, ngsession, rawfile
+from . import levels, ngsession
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 PERIOD = 21.1e-6  # row period, 20 us of integration
@@ -88,17 +88,25 @@ class RowRunner:
         self.session.command(f"alter vlevel1 dc = {level1}")
         self.session.command(f"alter vlevel2 dc = {level2}")
 
+    def offset_mv(self, code):
+        """DC-level error of the next row at a code, in mV."""
+        self.set_code(code)
+        return self.next_row().dc_error * 1e3
+
+    def trim(self, start_code=16):
+        """Prime one row at start_code, then run the production trim search."""
+        from . import trim as trim_search
+        self.set_code(start_code)
+        self.next_row()
+        return trim_search.search(self.offset_mv)
+
     def next_row(self):
         start = FIRST_ROW + self.index * PERIOD
         self.session.run_until(start + ROW_DONE, started=self.index > 0)
         path = os.path.join(self.folder, "rows.raw")
         self.session.command(f"write {path} " + " ".join(f"v({name})" for name in WAVES))
-        plot = rawfile.last(path)
-        waves = {name: plot[f"v({name})"] for name in WAVES}
-        waves["time"] = plot["time"]
-        found = levels.rows(waves, self.vdd)
-        row = found[-1]
-        if len(found) != self.index + 1 or abs(row.t_s1 - (start + 1e-6)) > 50e-9:
+        row = levels.raw_rows(path, self.vdd, self.index + 1)[1][-1]
+        if abs(row.t_s1 - (start + 1e-6)) > 50e-9:
             raise levels.LevelError(f"row {self.index} not where it was expected")
         self.index += 1
         return row

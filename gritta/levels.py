@@ -9,6 +9,8 @@ import dataclasses
 
 import numpy as np
 
+from . import rawfile
+
 
 class LevelError(ValueError):
     pass
@@ -124,3 +126,18 @@ def tracking(measured, dark=0):
     errors = [(row.swing_error, row.dc_error - reference) for row in measured]
     worst = max((abs(value) for pair in errors for value in pair))
     return worst, errors
+
+
+def raw_rows(path, vdd, count, prefix=""):
+    """The plot of a raw file and its rows, which must number count.
+
+    prefix is the instance path of the switch phases, such as "xcol.".
+    """
+    plot = rawfile.last(path)
+    waves = {"time": plot["time"], "col": plot["v(col)"], "out": plot["v(out)"]}
+    for name in ("s1", "s2", "rd1", "share"):
+        waves[name] = plot[f"v({prefix}{name})"]
+    found = rows(waves, vdd)
+    if len(found) != count:
+        raise LevelError(f"{path}: {len(found)} rows found, {count} expected")
+    return plot, found
