@@ -1,5 +1,7 @@
 * Gritta buffer as a follower: DC input range, offset at mid code, supply current
 
+.include benches/levels.spice
+
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vsupply vdd_buffer 0 {vdd} $ buffer supply alone, for its current
@@ -20,8 +22,11 @@ Rin in_src in 1k
 Xbuf in out out ib low low low low high vdd_buffer 0 buffer
 Cnext out 0 2p
 
+* dark steady column level of this corner, as a node the control block can read
+Vdark dark 0 {dark_col}
+
 .control
-save v(in) v(out) i(vsupply)
+save v(in) v(out) v(dark) i(vsupply)
 dc Vin 0.05 1.4 0.005
 let error = (v(out) - v(in)) * 1000
 let input = v(in)
@@ -63,10 +68,12 @@ while k >= 0
 end
 
 let top_v = top
+let headroom_v = top - v(dark)[0]
 let bottom_v = bottom
 let offset_mv = e0
 let idd_ua = -supply * 1e6
 echo "top_v = $&top_v"
+echo "headroom_v = $&headroom_v"
 echo "bottom_v = $&bottom_v"
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"

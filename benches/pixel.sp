@@ -32,7 +32,10 @@ meas tran pd_reset_v find v(xpix.pd) at=45.49u
 meas tran first_s1_v find v(col) at=23.09u
 let load_vds_v = col_s1_v
 let swing_v = col_reset_v - col_s1_v
+* the column that a full 0.3 V swing would leave after this reset
+let floor_v = col_reset_v - 0.3
 echo "load_vds_v = $&load_vds_v"
 echo "swing_v = $&swing_v"
+echo "floor_v = $&floor_v"
 .endc
 .end

@@ -19,12 +19,12 @@ Plan review
      - blocking
      - ss_cold, a 150 pA row after another. The soft reset ends in subthreshold, so the column after reset and v1 may fall to the 0.2 V floor, the load's VDS,sat and the buffer's low end.
      - Follower 4/0.15 and select 8/0.15 (nfet_01v8_lvt), sized against the photodiode node, since a wider follower adds gate capacitance that cuts the swing. The reset-gate supply above vdd, the plan's fallback, is not built.
-     - Pixel bench at ss_cold, two bright rows (``make pixel-headroom``): v1 = 0.232 V, load VDS = 0.232 V, column after reset 0.443 V. v1 holds the floor, the 0.5 V after-reset budget is missed by 57 mV, so the case stays open.
+     - Pixel bench at ss_cold, two bright rows (``make pixel-headroom``, and the row pixel_swing_floor in CI): v1 = 0.232 V, load VDS = 0.232 V, column after reset 0.443 V. v1 holds the floor with the pixel's own 0.21 V swing, but a full 0.3 V swing would end at 0.143 V, and the 0.5 V after-reset budget is missed by 57 mV. Open (signoff/pending).
    * - DR2
      - blocking
      - ss_cold, dark steady state. A pfet_01v8 pair cannot follow inputs up to the dark level.
      - pfet_01v8_lvt pair in its own n-well tied to the pair's source. The dark steady level is found by simulation (0.49, 0.79 and 1.07 V at ss_cold, tt and ff_hot).
-     - Follower sweep (``make follower-crossings`` and the follower bench at tt): follows within 0.5 mV from 0.05 V to 0.95 V at ss_cold, 0.06 V to 1.20 V at tt, 0.15 V to above 1.4 V at ff_hot. Closed.
+     - Follower sweep, rows follower_headroom and follower_bottom at every corner: follows within 0.5 mV from 0.05 V to 0.96 V at ss_cold, 0.055 V to 1.20 V at tt, and 0.15 V to the end of the sweep (1.4 V) at ff_hot, at least 0.33 V above the dark level. The bottom at ff_hot has no margin. Closed.
    * - DR3
      - major
      - ff_hot, RD2 and SHARE. With pix_sel released after S2 the column falls to vss and the off sampling switches leak.
@@ -39,7 +39,7 @@ Plan review
      - blocking
      - Every corner, SHARE, 0.3 V swing. An input pair with its n-well at vdd draws 14 to 26 fF, an error of up to 2 mV.
      - Pair in its own n-well on its source, and a cascode whose gate follows the input, so VSG and VSD stay constant and the gate charge does not move.
-     - Sharing bench: 3.9, 3.2 and 4.7 fF at tt, ss_cold and ff_hot (budget 6 fF). dclevel at every corner. Closed.
+     - Sharing bench, row sharing_input_capacitance: 4.3, 3.8 and 4.8 fF at tt, ss_cold and ff_hot (budget 6 fF). dclevel at every corner. Closed.
    * - DR6
      - blocking
      - Any mismatch sample. A 5-step binary search never measures the neighbours of its last code, and a run from power-up trims the wrong error.
@@ -109,5 +109,5 @@ Found in simulation
    * - S1
      - major
      - ff_hot, a row whose column lies 0.6 V above the previous shared level. The buffer was still recovering from the input step when s1 opened, and its moving gate charge put C1 7 mV above the column: a DC-level error of 3.25 mV.
-     - See doc/notes/buffer-large-step.md.
-     - dclevel at ff_hot, and settle's full-range steps.
+     - Class-AB output sources, so stage1 no longer runs to ground while out slews, and the bleed sinks moved below the cascodes, so a cut-off pair device no longer drops its drain (doc/notes/buffer-large-step.md).
+     - dclevel at ff_hot: 0.74 mV, the dark steady row 0.23 mV. The settle bench prints full-range steps, within 0.09 mV at tt and ss_cold but 0.71 mV up and 1.34 mV down at ff_hot, 0.8 us after the edge, against a 0.5 mV aim. Open (signoff/pending).
