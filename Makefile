@@ -32,7 +32,9 @@ sequencer-check: rtl
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: unit sequencer-check signoff
+# The sequencer check runs beside signoff, which is the long part.
+check: unit rtl
+	$(MAKE) -j2 sequencer-check signoff
 
 # MAIN JOB
 readout: rtl

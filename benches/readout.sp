@@ -1,4 +1,4 @@
-* Gritta readout: column, pixel and sequencer, a settling row and 8 rows from 5 fA to 150 pA
+* Gritta readout: column, pixel and sequencer from the dark steady level, a settling row, a dark row and 8 rows from 5 fA to 150 pA
 .include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include spice/gritta_column.spice
@@ -8,8 +8,8 @@
 .include benches/phases.spice
 
 * RUN SETTINGS
-* rows=0 stops the clock for the steady-state search; steady=1 replaces the sweep by a dark row and a 5 fA row
-.param rows=1 steady=0 pd_start=1.2 replica_start=1.2
+* rows=0 stops the clock for the steady-state search
+.param rows=1 pd_start=1.2 replica_start=1.2
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ Rref vdd ibias 100Meg
 * Rows repeat every 211 cycles. The window opens and closes while the clock is low.
 * The clock source idles during the steady-state search, because its edges are breakpoints even while the window is shut.
 Vfree free 0 PULSE(0 {vdd} 50n 1n 1n 49n {rows > 0 ? 100n : 1m})
-Vwindow window 0 PULSE(0 {rows} 0.72u 1n 1n 5.8u 21.1u)
+Vwindow window 0 PULSE(0 {rows} 0.82u 1n 1n 5.6u 21.1u)
 Bclk clk_src 0 V = v(free)*v(window)
 Rclk clk_src clk 1k
 Vrst rst_src 0 PWL(0 0 0.3u 0 0.301u {vdd})
@@ -42,15 +42,12 @@ Crst pix_rst 0 50f
 Cphase0 phase0 0 5f
 Cphase1 phase1 0 5f
 
-* PIXEL: 5 fA to 150 pA in 8 logarithmic steps, each starting after the previous reset
+* PIXEL: two dark rows, then 5 fA to 150 pA in 8 logarithmic steps, each starting after the previous reset
 Xpix col pix_sel pix_rst iph vpix 0 pixel3t
 .ic v(xpix.pd)={pd_start}
-* A braced parameter just before v() is misread by ngspice, so the parameters stand bare here.
-Biph iph 0 V = (1 - steady)*v(sweep_pa) + steady*v(dim_pa)
-Vdim dim_pa 0 PWL(0 0 24.100u 0 24.110u 0.005)
-Viph sweep_pa 0 PWL(0.000u 0.005 24.100u 0.005 24.110u 0.02181 45.200u 0.02181 45.210u 0.09509 66.300u 0.09509
-+ 66.310u 0.4147 87.400u 0.4147 87.410u 1.809 108.500u 1.809 108.510u 7.887 129.600u 7.887
-+ 129.610u 34.4 150.700u 34.4 150.710u 150)
+Viph iph 0 PWL(0.000u 0 24.100u 0 24.110u 0.005 45.200u 0.005 45.210u 0.02181 66.300u 0.02181
++ 66.310u 0.09509 87.400u 0.09509 87.410u 0.4147 108.500u 0.4147 108.510u 1.809 129.600u 1.809
++ 129.610u 7.887 150.700u 7.887 150.710u 34.4 171.800u 34.4 171.810u 150)
 
 * REPLICA FOR THE STEADY STATE
 * A pixel on bench phases, whose one-row map gives the steady level of the soft reset
@@ -70,110 +67,98 @@ Crep_rd2 rep_rd2 0 1f
 .ic v(xrep.pd)={replica_start}
 
 .save v(vdd) v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2) i(vdd) i(vpix) v(xrep.pd)
-.tran 2n 190.8u 0 10n
+.tran 2n 211.9u 0 10n
 
 .control
-run
-write readout.raw v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2)
-meas tran idd avg i(vdd) from=21.95u to=190.75u
-meas tran ipix avg i(vpix) from=21.95u to=190.75u
-meas tran supply avg v(vdd) from=21.95u to=190.75u
-let power = -(idd + ipix)*supply*1e6
-echo "power_uw = $&power"
-
-* STEADY DARK AND 5 FA ROWS
-* The steady level is the fixed point of the replica's one-row map, bracketed
-* and found by regula falsi (Illinois). The column then runs a priming row and
-* a dark row from the dark level, and a 5 fA row, whose own level prints within
-* 0.1 mV of the dark one at every corner.
+* DARK STEADY LEVEL
+* The column starts from the fixed point of the replica's one-row map, bracketed
+* and found by regula falsi (Illinois). The 5 fA steady level lies within 0.2 mV
+* of it at every corner, so the first level row starts near its own steady level too.
 * Vectors are lost at every new plot, so the search keeps its state in variables.
-foreach level 0 0.005
-  set label = dim
-  if $level = 0
-    set label = dark
-  end
-  alter vrep_iph dc = $level
-  alterparam rows=0
-  set start_v = 1.0
-  set stage_v = 0
-  set done_v = 0
-  set side_v = 0
-  repeat 16
-    if $done_v = 0
-      alterparam replica_start = $start_v
-      reset
-      tran 10n 21.15u 0 200n
-      meas tran after find v(xrep.pd) at=21.1u
-      let start = $start_v
-      let gap = after - start
-      if $stage_v = 0
-        * one row from 1 V gives a level near the fixed point to bracket it
-        set low_v = "$&after"
-        let low = after - 0.02
-        set start_v = "$&low"
-        set stage_v = 1
+alterparam rows=0
+set start_v = 1.0
+set stage_v = 0
+set done_v = 0
+set side_v = 0
+repeat 16
+  if $done_v = 0
+    alterparam replica_start = $start_v
+    reset
+    tran 10n 21.15u 0 200n
+    meas tran after find v(xrep.pd) at=21.1u
+    let start = $start_v
+    let gap = after - start
+    if $stage_v = 0
+      * one row from 1 V gives a level near the fixed point to bracket it
+      let low = after - 0.02
+      set start_v = "$&low"
+      set stage_v = 1
+    else
+      if $stage_v = 1
+        set low_v = "$&start"
+        set low_gap_v = "$&gap"
+        let high = start + 0.17
+        set start_v = "$&high"
+        set stage_v = 2
       else
-        if $stage_v = 1
-          set low_v = "$&start"
-          set low_gap_v = "$&gap"
-          let high = start + 0.17
-          set start_v = "$&high"
-          set stage_v = 2
+        let low = $low_v
+        let low_gap = $low_gap_v
+        if $stage_v = 2
+          if gap*low_gap > 0
+            echo "Error: the steady level is not bracketed"
+            quit 1
+          end
+          let high = start
+          let high_gap = gap
+          set stage_v = 3
         else
-          let low = $low_v
-          let low_gap = $low_gap_v
-          if $stage_v = 2
-            if gap*low_gap > 0
-              echo "Error: the steady level is not bracketed"
-              quit 1
+          let high = $high_v
+          let high_gap = $high_gap_v
+          if abs(gap) < 50u
+            set done_v = 1
+          else
+            if gap*high_gap < 0
+              let low = high
+              let low_gap = high_gap
+              set side_v = 0
+            else
+              if $side_v = 1
+                let low_gap = low_gap/2
+              end
+              set side_v = 1
             end
             let high = start
             let high_gap = gap
-            set stage_v = 3
-          else
-            let high = $high_v
-            let high_gap = $high_gap_v
-            if abs(gap) < 50u
-              set done_v = 1
-            else
-              if gap*high_gap < 0
-                let low = high
-                let low_gap = high_gap
-                set side_v = 0
-              else
-                if $side_v = 1
-                  let low_gap = low_gap/2
-                end
-                set side_v = 1
-              end
-              let high = start
-              let high_gap = gap
-            end
           end
-          if $done_v = 0
-            let next = high - high_gap*(high - low)/(high_gap - low_gap)
-            set start_v = "$&next"
-            set low_v = "$&low"
-            set low_gap_v = "$&low_gap"
-            set high_v = "$&high"
-            set high_gap_v = "$&high_gap"
-          end
+        end
+        if $done_v = 0
+          let next = high - high_gap*(high - low)/(high_gap - low_gap)
+          set start_v = "$&next"
+          set low_v = "$&low"
+          set low_gap_v = "$&low_gap"
+          set high_v = "$&high"
+          set high_gap_v = "$&high_gap"
         end
       end
     end
   end
-  if $done_v = 0
-    echo "Error: no steady level within 16 one-row runs"
-    quit 1
-  end
-  echo "steady_pd_$label = $start_v"
-  set steady_$label = $start_v
 end
+if $done_v = 0
+  echo "Error: no steady level within 16 one-row runs"
+  quit 1
+end
+echo "steady_pd = $start_v"
+
+* MAIN RUN
 alterparam rows=1
-alterparam steady=1
-alterparam pd_start=$steady_dark
+alterparam pd_start=$start_v
 reset
-tran 2n 49u 0 10n
-write steady_rows v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share)
+run
+write readout.raw v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2)
+meas tran idd avg i(vdd) from=43.05u to=211.85u
+meas tran ipix avg i(vpix) from=43.05u to=211.85u
+meas tran supply avg v(vdd) from=43.05u to=211.85u
+let power = -(idd + ipix)*supply*1e6
+echo "power_uw = $&power"
 .endc
 .end

@@ -8,8 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from gritta import levels  # noqa: E402
 
-ROWS = 9  # settling row and 8 levels
-STEADY = ("dark", "dim")  # rows 1 and 2 of the run from the steady level; row 0 primes
+ROWS = 10  # settling row, dark row and 8 levels, from the dark steady level
 
 
 def main():
@@ -17,12 +16,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     plot, found = levels.raw_rows(os.path.join(folder, "readout.raw"), vdd, ROWS, "xcol.")
     measured = found[1:]
-    steady = levels.raw_rows(os.path.join(folder, "steady_rows"), vdd, 3, "xcol.")[1][1:]
-    worst, errors = levels.tracking(measured + steady, dark=0)
+    worst, errors = levels.tracking(measured, dark=0)
 
     # PER LEVEL
-    names = [f"row{index}" for index in range(1, ROWS)] + [f"steady_{label}" for label in STEADY]
-    for name, row, (swing_error, dc_error) in zip(names, measured + steady, errors):
+    names = ["dark"] + [f"row{index}" for index in range(1, ROWS - 1)]
+    for name, row, (swing_error, dc_error) in zip(names, measured, errors):
         print(f"{name}_v1 = {row.out_v1:.6f}")
         print(f"{name}_v2 = {row.out_v2:.6f}")
         print(f"{name}_dc = {row.out_dc:.6f}")
@@ -38,7 +36,7 @@ def main():
     print(f"rd2_drift_mv = {max(drifts, key=abs) * 1e3:.4f}")
     print(f"dark_offset_mv = {measured[0].dc_error * 1e3:.4f}")
     print(f"lowest_col_v = {min(min(row.col_v1, row.col_v2) for row in measured):.4f}")
-    print(f"highest_col_v = {max(max(row.col_v1, row.col_v2) for row in measured + steady):.4f}")
+    print(f"highest_col_v = {max(max(row.col_v1, row.col_v2) for row in measured):.4f}")
     print(f"track_err_mv = {worst * 1e3:.4f}")
 
 
