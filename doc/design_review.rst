@@ -29,12 +29,12 @@ Plan review
      - major
      - ff_hot, RD2 and SHARE. With pix_sel released after S2 the column falls to vss and the off sampling switches leak.
      - pix_sel and load_en held to the end of SHARE by the sequencer. Bootstrapped switches with their gate at vss and the lower terminal at 0.19 V or more.
-     - Droop bench at ff_hot: 0.20 mV over 20 us for either capacitor (limit 1 mV), idle column 0.08 mV. The readout prints v2 at the start and end of RD2 (readout.rd2_drift_mv). Closed on the schematic, extraction open.
+     - Droop bench at ff_hot: 0.15 mV over 20 us for either capacitor (limit 1 mV), idle column 0.08 mV. The readout prints v2 at the start and end of RD2: readout.rd2_drift_mv is -0.28, -0.25 and -0.36 mV at tt, ss_cold and ff_hot. Closed on the schematic, extraction open.
    * - DR4
      - major
      - ss_cold, S2 to RD2. pix_sel and s2 on one edge let C2 follow a falling column.
      - s2 opens 2 us before pix_sel falls, set by the sequencer's cycle table.
-     - Sequencer check at tt (tests/sequencer_check.py). The readout prints C2 against the column across the s2 edge (readout.s2_step_mv). The planted logic fault that releases pix_sel with s2 is not built yet.
+     - Sequencer check at tt in CI, and once at ss_cold (tests/sequencer_check.py). The readout prints C2 against the column across the s2 edge: readout.s2_step_mv is -0.90, -0.72 and -1.07 mV at tt, ss_cold and ff_hot, the switch's pedestal, which the swing error removes with the column sample. The planted logic fault that releases pix_sel with s2 is not built yet.
    * - DR5
      - blocking
      - Every corner, SHARE, 0.3 V swing. An input pair with its n-well at vdd draws 14 to 26 fF, an error of up to 2 mV.
@@ -54,7 +54,7 @@ Plan review
      - major
      - CI as a whole. The transistor-level sequencer makes whole-column runs slow.
      - Sequencer as transistors only in the readout, with the clock running only around each row. Other benches use bench phases. One ngspice session a trim sample.
-     - Timings in doc/notes/ci-timing.md from the whole CI run.
+     - doc/notes/ci-timing.md: one readout row costs about 100 s of CPU, one trim step about 1 s, and the whole CI run took 18 min on 8 cores.
    * - DR9
      - major
      - 150 pA level, model_agreement. A one-input reset map ignores the photocurrent during reset.

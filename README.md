@@ -63,7 +63,42 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of the `signoff run` that `.ci/run` made at commit 83791a9 on a clean clone. Every figure comes from the schematic with estimated wire loads, since the sampling core is not drawn yet. The verdict of that run was SIGNOFF OPEN: the rows not met and the parts not built yet stand in signoff/pending. The last seven rows are the project's own, from the review of the plan.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.206 | mV | tt | 0.206 | 0.206 | met on the schematic |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.2889 | mV | ff_hot | 0.1573 | 0.2889 | met on the schematic |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | 0.38033 | mV | ss_cold sample 13 | -0.37867 | 0.38033 | met on the schematic |
+| Sigma of the DC-level output offset before trim | at most 3 | 1.1243 | mV | ff_hot, sigma of 20 samples | 1.1199 | 1.1243 | met on the schematic |
+| Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| DC-level error after trim, \|Vdc - (v2+v1)/2\|, swings 0 to 0.3 V | at least -3, at most 3 | 0.74304 | mV | ff_hot | 0.36284 | 0.74304 | met on the schematic |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 4.7893e-05 |  | tt, sigma/mean of 20 samples | 4.7893e-05 | 4.7893e-05 | met on the schematic |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.1035 | mV | ss_cold | 0.1035 | 0.1035 | met on the schematic |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.1457 | mV | ff_hot | 0.1457 | 0.1457 | met on the schematic |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 216.94 | uV | tt | 216.94 | 216.94 | met on the schematic |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 136.89 | uV | tt | 136.89 | 136.89 | met on the schematic |
+| Column power, average over the 8-level readout | at most 180 | 98.185 | uW | tt | 98.185 | 98.185 | met on the schematic |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.628 | deg | ff_hot | 73.628 | 88.548 | met on the schematic |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 |  | mV |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench, reset test included | at most 0 |  |  |  |  |  | not measured |
+| Checks made by the sequencer bench | at least 1 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| post_trim_offset_stretch | at least -0.6, at most 0.6 | 0.38033 | mV | ss_cold sample 13 | -0.37867 | 0.38033 | met on the schematic (stretch) |
+| noise_swing_stretch | at most 200 | 216.94 | uV | tt | 216.94 | 216.94 | missed on the schematic (stretch) |
+| noise_dc_stretch | at most 200 | 136.89 | uV | tt | 136.89 | 136.89 | met on the schematic (stretch) |
+| Area of the drawn sampling core | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.76295 | mV | ff_hot, mean of 20 samples | 0.76295 | 0.82535 | met on the schematic |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 23.652 | mV | ff_hot, mean of 20 samples | 23.652 | 25.586 | met on the schematic |
+| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.33 | V | ff_hot | 0.33 | 0.475 | met on the schematic |
+| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.15 | V | ff_hot | 0.05 | 0.15 | met on the schematic |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 4.79 | fF | ff_hot | 3.768 | 4.79 | met on the schematic |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.0003 | mV | tt | 0.0001 | 0.0003 | met on the schematic |
+| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 1.615 | pA | ff_hot | 1.615 | 1.615 | met on the schematic |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside | at most 1.95 | 1.9316 | V | ff_hot | 1.8011 | 1.9316 | met on the schematic |
+| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.1429 | V | ss_cold | 0.1429 | 0.1429 | missed on the schematic |
 
 ## Running it
 

@@ -1,0 +1,20 @@
+# CI timing
+
+The figures below come from one `.ci/run` on a clean clone of commit 83791a9 with an empty HOME, on the 8 cores of this machine. The whole run took 18 min 12 s of wall time and 70 min of CPU. Bench times are the spans between each run's deck and its log in build/signoff/gritta/spec.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| readout | 3 corners | 1085 s | 3211 s |
+| trim | 60 (20 samples at each corner) | 17 s | 777 s |
+| follower | 3 | 23 s | 59 s |
+| dclevel | 3 | 19 s | 53 s |
+| gain | 20 samples | 3 s | 46 s |
+| bootswitch | 3 | 16 s | 45 s |
+| droop | 1 | 35 s | 35 s |
+| sharing | 3 | 4 s | 12 s |
+| settle, noise, stability, pixel | 1 to 3 | 8 s | 17 s |
+
+- One readout row, with the sequencer as 791 kit transistors, costs about 100 s of CPU at tt when it runs alone (a one-row copy of the deck, `rusage all`). The clocked 5.6 us of the row take nearly all of it, so the readout is set by its 10 rows, and the three corners run side by side.
+- One trim step is one row of the column on bench phases in the sample's ngspice session, about 1 s. A whole sample, with the steady-state search, the priming row, the search and the step and span codes, takes 15 to 17 s.
+- The readout was first timed out at 30 minutes (doc/notes/transient-step-limit.md), and a later form with three extra rows for the steady dark and 5 fA cases took 33 min for the whole CI run. Starting the readout itself from the dark steady level brought it to the 18 min above.
+- The plan expected about 3 s of CPU per simulated microsecond of the sequencer. The standalone check measures 5 to 7 s (doc/notes/sequencer-cpu.md).
