@@ -111,3 +111,8 @@ Found in simulation
      - ff_hot, a row whose column lies 0.6 V above the previous shared level. The buffer was still recovering from the input step when s1 opened, and its moving gate charge put C1 7 mV above the column: a DC-level error of 3.25 mV.
      - Class-AB output sources, so stage1 no longer runs to ground while out slews, and the bleed sinks moved below the cascodes, so a cut-off pair device no longer drops its drain (doc/notes/buffer-large-step.md).
      - dclevel at ff_hot: 0.74 mV, the dark steady row 0.23 mV. The settle bench prints full-range steps, within 0.09 mV at tt and ss_cold but 0.71 mV up and 1.34 mV down at ff_hot, 0.8 us after the edge, against a 0.5 mV aim. Open (signoff/pending).
+   * - S2
+     - major
+     - ff_hot, a sample switch closing across a large step, which rows of an image reach (C1 at 0.15 V, the column at 0.94 V). The sampling gate sits up to 2.20 V above the hold node for about 0.4 ns, above the 1.95 V of the plan's terminal budget.
+     - Not fixed. The bootswitch's boost was set for the 0.3 V steps of its bench (doc/notes/sampling-bootswitch-overstress.md).
+     - bootswitch_stress covers 0.3 V steps only (1.93 V at ff_hot). Open (signoff/pending).

@@ -63,7 +63,7 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-The table is spec/table.md of the `signoff run` that `.ci/run` made at commit 83791a9 on a clean clone. Every figure comes from the schematic with estimated wire loads, since the sampling core is not drawn yet. The verdict of that run was SIGNOFF OPEN: the rows not met and the parts not built yet stand in signoff/pending. The last seven rows are the project's own, from the review of the plan.
+The table is spec/table.md of the `signoff run` that `.ci/run` made at commit 83791a9 on a clean clone. Every figure comes from the schematic with estimated wire loads, since the sampling core is not drawn yet. The verdict of that run was SIGNOFF OPEN: the rows not met and the parts not built yet stand in signoff/pending. The last nine rows are the project's own, from the reviews of the plan.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
