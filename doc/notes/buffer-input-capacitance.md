@@ -1,6 +1,6 @@
 # Buffer effective input capacitance
 
-The sharing testbench now gives an effective input capacitance, with the selector and its 0.5 fF wire estimate, of 4.29 fF at tt and 4.62 fF at ff_hot against the 6 fF budget (`signoff sim signoff/gritta.toml sharing --corner tt`, `--corner ff_hot`). The first-cut netlist gave 7.61 fF and 7.91 fF when run by hand through the same deck. At ss_cold the figure is 10.7 fF (first cut 17.9 fF), because the testbench reads levels up to vdd - 0.8 V (0.91 V), which is 0.4 V above the dark steady level of the column there. The buffer top at ss_cold is 0.95 V, so the tail is already squeezed at those levels.
+The sharing testbench now gives an effective input capacitance, with the selector and its 0.5 fF wire estimate, of 4.28 fF at tt, 3.77 fF at ss_cold and 4.79 fF at ff_hot, against the 6 fF budget (row sharing_input_capacitance of the `signoff run` in `.ci/run` at commit 83791a9). The testbench steps the column down from the dark steady level of each corner (benches/levels.spice). The first-cut netlist gave 7.61 fF at tt and 7.91 fF at ff_hot when run by hand through an earlier form of the deck, which read levels up to vdd - 0.8 V.
 
 ## Cause
 
@@ -24,6 +24,6 @@ A hand-run small-signal sweep of the follower alone (input current at 10 kHz) gi
 | ss_cold, first cut | 5.0 | 4.6 | 4.5 | 5.1 | 15.0 | 174 | 364 |
 | ss_cold, now | 15.2 | 3.8 | 2.8 | 2.8 | 9.0 | 118 | 426 |
 
-Below about 0.3 V the bleed sink XMSK runs out of headroom, the cascodes drop into triode and the input capacitance is larger than in the first cut. This does not reach the shared level, because the share step runs from v2 down to (v1 + v2)/2, and v2 is a level after reset (at least 0.5 V), so the capacitance that counts lies above about 0.35 V.
+Below about 0.3 V the bleed sink XMSK runs out of headroom, the cascodes drop into triode and the input capacitance is larger than in the first cut. This does not reach the shared level, because the share step runs from v2 down to (v1 + v2)/2, and v2 is a level after reset (at least 0.44 V, after two bright rows at ss_cold), so the capacitance that counts lies above about 0.3 V.
 
 Note that the sharing figure contains any error that grows with the swing, and not only the input capacitance. A slow settling tail shows up there too (see the settling-tail note).
