@@ -50,13 +50,15 @@ Viph iph 0 PWL(0.000u 0 24.100u 0 24.110u 0.005 45.200u 0.005 45.210u 0.02181 66
 + 129.610u 7.887 150.700u 7.887 150.710u 34.4 171.800u 34.4 171.810u 150)
 
 * REPLICA FOR THE STEADY STATE
-* A pixel on bench phases, whose one-row map gives the steady level of the soft reset
-Xrep_bias rep_ibias rep_ib_load rep_ib_buf vdd 0 bias
-Irep_ref vdd rep_ibias 1u
-Vrep_buf vdd rep_ib_buf 0
-Xrep_load rep_col rep_load_en rep_ib_load vdd 0 col_load
-Xrep_phase rep_s1 rep_s2 rep_share rep_rd1 rep_rd2 rep_sel rep_rst rep_load_en vdd 0 phases t0=0.85u
-Xrep rep_col rep_sel rep_rst rep_iph vpix 0 pixel3t
+* A pixel on bench phases, whose one-row map gives the steady level of the soft reset.
+* It has a supply of its own, so its current stays out of the column power.
+Vrep vrep 0 {vdd}
+Xrep_bias rep_ibias rep_ib_load rep_ib_buf vrep 0 bias
+Irep_ref vrep rep_ibias 1u
+Vrep_buf vrep rep_ib_buf 0
+Xrep_load rep_col rep_load_en rep_ib_load vrep 0 col_load
+Xrep_phase rep_s1 rep_s2 rep_share rep_rd1 rep_rd2 rep_sel rep_rst rep_load_en vrep 0 phases t0=0.85u
+Xrep rep_col rep_sel rep_rst rep_iph vrep 0 pixel3t
 Vrep_iph rep_iph 0 0
 Crep_line rep_col 0 1p
 Crep_s1 rep_s1 0 1f
