@@ -16,19 +16,25 @@ Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_ana
 Cline1 col1 0 1p
 Cnext1 out1 0 2p
 
-* READ: C1 through the selector, column held by a quiet source
+* READ: C1 through the selector, s1 open
+* The held node is set by a noiseless resistor, so the switch's kT/C on C1 is
+* counted once, in the track deck. The sampling gate sits at vss here, as in hold.
 Vcol2 col2 0 {vdd-1.0} AC 1
 Iref2 vdd ibias2 1u
 Rref2 vdd ibias2 100Meg
-Xread col2 out2 ibias2 on off off on off off off off off off on vdd 0 column_analog
+Xread col2 out2 ibias2 off off off on off off off off off off on vdd 0 column_analog
+Vheld2 held2 0 {vdd-1.0}
+Rheld2 held2 xread.h1 1G noisy=0
 Cnext2 out2 0 2p
 
-* SHARED READ: C2 through the selector with the share switch closed
-* C1 is held by the quiet source, so the share switch noise counts at kT/C2, not kT/(2C).
+* SHARED READ: C2 through the selector with the share switch closed, s1 and s2 open
+* Both held nodes float on the share switch, so its noise counts across C1 and C2 in series.
 Vcol3 col3 0 {vdd-1.0} AC 1
 Iref3 vdd ibias3 1u
 Rref3 vdd ibias3 100Meg
-Xshare col3 out3 ibias3 on off on off on off off off off off on vdd 0 column_analog
+Xshare col3 out3 ibias3 off off on off on off off off off off on vdd 0 column_analog
+Vheld3 held3 0 {vdd-1.0}
+Rheld3 held3 xshare.h1 1G noisy=0
 Cnext3 out3 0 2p
 
 .control

@@ -21,3 +21,20 @@ The noise spectrum stayed flat well past the 3.2 MHz crossover and only fell abo
 - Cc rose to 5.6 pF. The crossover is now 1.8 to 2.1 MHz at tt and ss_cold and 1.4 to 1.9 MHz at ff_hot, which narrows the noise band while settling stays within 0.1 mV.
 
 The largest terms at tt are now XM6 (about 53 uV), Rz (46 uV), the output sources (34 uV) and the two sinks and the two load devices (30 to 32 uV each).
+
+## Read decks with s1 open
+
+The read and shared-read decks first held C1 through a closed s1 to a quiet source. The switch's kT/C on C1 (64 uV) then appeared in `noise.read_uv` as well as in the track deck's sample term, and the swing weighting counted it a second time. Both decks now run with s1 and s2 open, and the held node is set by a 1 GOhm resistor with `noisy=0` from a DC source, so kT/C enters once, through the track deck. The sampling gate sits at vss in these decks, as it does in hold. The estimate assumes the held node floats on its capacitor during the read, which is how the column holds it.
+
+Floating the held node did not give the 197 uV that removing the double count alone suggested. Per-device .noise contributions of the read deck at tt, with s1 closed and then open:
+
+| Contributor | s1 closed | s1 open |
+|---|---|---|
+| bias mirror XMN0 | 3.9 uV | 36.6 uV |
+| bias XMN2A, XMN2B | 3.0 uV each | 18.6 uV each |
+| buffer bias XMPB | 2.4 uV | 13.6 uV |
+| input device XM1 | 25.6 uV | 34.2 uV |
+| sampling switch XMS (kT/C on C1) | 16.0 uV | 0 |
+| read total | 117.2 uV | 130.0 uV |
+
+The bias-line noise moves the pair's source, and through the pair's gate capacitance it moves a held node that is no longer tied to a low impedance. The closed switch had hidden this term. With the decks as they are now, `signoff sim signoff/gritta.toml noise --corner tt` gives read 130.2 uV, shared read 121.2 uV, swing 230.2 uV and DC level 139.1 uV, against the 300 uV limit. The 200 uV stretch on the swing is missed by more than before. Filtering the bias line to the buffer tail is the next step for the stretch row.
