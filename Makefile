@@ -29,8 +29,11 @@ unit:
 sequencer-check: rtl
 	$(PYTHON) tests/sequencer_check.py
 
+# Every configuration in signoff/ is run, even after one fails.
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # The sequencer check runs beside signoff, which is the long part.
 check: unit rtl
