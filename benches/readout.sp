@@ -9,7 +9,7 @@
 
 * RUN SETTINGS
 * rows=0 stops the clock for the steady-state search
-.param rows=1 pd_start=1.2 replica_start=1.2
+.param rows=1 pd_start=1.2 src_start=0.6 replica_start=1.2
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -44,7 +44,7 @@ Cphase1 phase1 0 5f
 
 * PIXEL: two dark rows, then 5 fA to 150 pA in 8 logarithmic steps, each starting after the previous reset
 Xpix col pix_sel pix_rst iph vpix 0 pixel3t
-.ic v(xpix.pd)={pd_start}
+.ic v(xpix.pd)={pd_start} v(xpix.xread.src)={src_start}
 Viph iph 0 PWL(0.000u 0 24.100u 0 24.110u 0.005 45.200u 0.005 45.210u 0.02181 66.300u 0.02181
 + 66.310u 0.09509 87.400u 0.09509 87.410u 0.4147 108.500u 0.4147 108.510u 1.809 129.600u 1.809
 + 129.610u 7.887 150.700u 7.887 150.710u 34.4 171.800u 34.4 171.810u 150)
@@ -52,12 +52,14 @@ Viph iph 0 PWL(0.000u 0 24.100u 0 24.110u 0.005 45.200u 0.005 45.210u 0.02181 66
 * REPLICA FOR THE STEADY STATE
 * A pixel on bench phases, whose one-row map gives the steady level of the soft reset.
 * It has a supply of its own, so its current stays out of the column power.
+* Its rows start 0.5 us before t=0, so each search run starts and ends in S1 with the
+* follower's source tied to the photodiode by the load.
 Vrep vrep 0 {vdd}
 Xrep_bias rep_ibias rep_ib_load rep_ib_buf vrep 0 bias
 Irep_ref vrep rep_ibias 1u
 Vrep_buf vrep rep_ib_buf 0
 Xrep_load rep_col rep_load_en rep_ib_load vrep 0 col_load
-Xrep_phase rep_s1 rep_s2 rep_share rep_rd1 rep_rd2 rep_sel rep_rst rep_load_en vrep 0 phases t0=0.85u
+Xrep_phase rep_s1 rep_s2 rep_share rep_rd1 rep_rd2 rep_sel rep_rst rep_load_en vrep 0 phases t0=-0.5u
 Xrep rep_col rep_sel rep_rst rep_iph vrep 0 pixel3t
 Vrep_iph rep_iph 0 0
 Crep_line rep_col 0 1p
@@ -68,14 +70,14 @@ Crep_rd1 rep_rd1 0 1f
 Crep_rd2 rep_rd2 0 1f
 .ic v(xrep.pd)={replica_start}
 
-.save v(vdd) v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2) i(vdd) i(vpix) v(xrep.pd)
+.save v(vdd) v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2) i(vdd) i(vpix) v(xrep.pd) v(xrep.xread.src)
 .tran 2n 211.9u 0 10n
 
 .control
 * DARK STEADY LEVEL
-* The column starts from the fixed point of the replica's one-row map, bracketed
-* and found by regula falsi (Illinois). The 5 fA steady level lies within 0.2 mV
-* of it at every corner, so the first level row starts near its own steady level too.
+* The fixed point of the replica's one-row map is bracketed and found by regula
+* falsi (Illinois). The 5 fA steady level lies within 0.2 mV of it at every corner,
+* so the first level row starts near its own steady level too.
 * Vectors are lost at every new plot, so the search keeps its state in variables.
 alterparam rows=0
 set start_v = 1.0
@@ -88,6 +90,10 @@ repeat 16
     reset
     tran 10n 21.15u 0 200n
     meas tran after find v(xrep.pd) at=21.1u
+    meas tran pre_pd find v(xrep.pd) at=19.75u
+    meas tran pre_src find v(xrep.xread.src) at=19.75u
+    set pre_pd_v = "$&pre_pd"
+    set pre_src_v = "$&pre_src"
     let start = $start_v
     let gap = after - start
     if $stage_v = 0
@@ -152,8 +158,14 @@ end
 echo "steady_pd = $start_v"
 
 * MAIN RUN
+* The column's row starts 0.85 us after t=0, so the pixel takes the replica's photodiode
+* and floating follower source from 0.85 us before the replica's next row. Both are set,
+* because the follower's gate couples the photodiode's charge to its source.
+echo "start_pd = $pre_pd_v"
+echo "start_src = $pre_src_v"
 alterparam rows=1
-alterparam pd_start=$start_v
+alterparam pd_start=$pre_pd_v
+alterparam src_start=$pre_src_v
 reset
 run
 write readout.raw v(col) v(out) v(xcol.s1) v(xcol.s2) v(xcol.rd1) v(xcol.share) v(xcol.xanalog.h2)

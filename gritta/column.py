@@ -11,7 +11,10 @@ from . import levels, ngsession
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 PERIOD = 21.1e-6  # row period, 20 us of integration
-FIRST_ROW = 1e-6  # start of row 0
+# Every run starts 0.5 us into S1 of row 0, with the pixel selected and loaded, so
+# the operating point ties the follower's source to the photodiode and .ic on the
+# photodiode alone sets its charge. Between rows that source floats.
+FIRST_ROW = -0.5e-6  # start of row 0
 ROW_DONE = 5.6e-6  # after the end of SHARE
 WAVES = ("col", "out", "s1", "s2", "rd1", "share")
 

@@ -4,14 +4,15 @@ The soft reset leaves the photodiode a little higher after every dark row
 until the charge that one reset delivers balances the charge that one row
 loses. A column in the dark sits there, well above the level after the
 first reset. The level is found as the fixed point of the one-row map,
-from a pixel-only run that starts 1 us before a row, as the benches do.
+from a pixel-only run that starts at the phase of every bench run, 0.5 us
+into S1 of a row.
 """
 
 import os
 
 from . import column, spice
 
-PHASE = column.FIRST_ROW  # the same phase as a bench run at its start, with the pixel not selected
+PHASE = column.FIRST_ROW  # the same phase as a bench run at its start, with the pixel selected and loaded
 SAMPLE = column.PERIOD
 
 DECK = """
@@ -45,7 +46,13 @@ class SteadyError(RuntimeError):
 
 
 def one_row(start, iph_pa, folder, models, netlist):
-    """Photodiode one row after it was at start, and the column where s1 and s2 open in that row."""
+    """Photodiode one row after it was at start, and the column where s1 and s2 open in that row.
+
+    The map must start where the pixel is selected and loaded. Between rows
+    the follower's source floats, and the operating point puts it about
+    60 mV off its level in a running bench, which moves the photodiode's
+    charge through the follower's gate and gave a fixed point 25 mV short.
+    """
     body = DECK.format(root=column.ROOT, netlist=netlist, phase=PHASE, iph_pa=iph_pa, start=start,
                        stop=SAMPLE + 0.1e-6, sample=SAMPLE, low_at=PHASE + 0.99e-6, high_at=PHASE + 3.49e-6)
     text = spice.run_deck(body, folder, **models)

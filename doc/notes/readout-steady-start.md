@@ -1,0 +1,9 @@
+# Readout pixel started off its steady level
+
+The readout at tt climbed 5.7, 4.4, 3.5 and 2.7 mV a row at the column where s1 opens, so the low-light rows measured the soft reset's approach and not the light. The replica pixel on bench phases did the same when it was run for eight rows from its own fixed point (5.8, 4.5, 3.6 mV at tt and 5.2, 3.8, 3.2 mV at ss_cold), so the cause lay in the map and not in the column.
+
+- The one-row map started between rows, where the follower's source floats. The operating point put that source at 1.355 V at tt, 64 mV above its level before a row in a running pixel, and the follower's gate carried the difference into the photodiode's charge. Every map run therefore started from a charge that no running pixel has.
+- The map now starts and ends 0.5 us into S1, where the load ties the source to the photodiode (gritta/steady.py, and column.FIRST_ROW for every session). The replica stays within 0.2 mV over eight rows at tt and ss_cold.
+- The readout's replica runs on the same phase. The column's pixel gets both the photodiode and the floating source from the replica 0.85 us before its next row, the instant at which the sequencer starts the column's first row.
+
+A four-row copy of the readout deck at tt on the working tree (steady level search, then the settling, dark, 5 fA and 22 fA rows) reads 813.32, 813.24, 813.16 and 813.05 mV at s1, a move of 0.08 mV from the dark row to the 5 fA row. The committed readout deck was not run whole at any corner after the change.
