@@ -32,6 +32,11 @@ def main():
     cases.append(("bottom_300", LOWEST + SOURCE_DROP, LOWEST + 0.3 + SOURCE_DROP))
     cases.append(("dark_steady", dark_v1 + SOURCE_DROP, dark_v2 + SOURCE_DROP))
     cases.append(("dim_steady", dim_v1 + SOURCE_DROP, dim_v2 + SOURCE_DROP))
+
+    # DARK ROW AFTER A TOP ROW
+    # bottom_300 then dark_steady above gives the largest v2 - H; this gives the smallest.
+    cases.append(("top_again", top, top))
+    cases.append(("dark_after_top", dark_v1 + SOURCE_DROP, dark_v2 + SOURCE_DROP))
     errors = {}
     for name, level1, level2 in cases:
         runner.set_levels(level1, level2)

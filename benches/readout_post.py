@@ -34,6 +34,7 @@ def main():
     drifts = [row.out_v2 - row.out_v2_start for row in measured]
     print(f"s2_step_mv = {max(steps, key=abs) * 1e3:.4f}")
     print(f"rd2_drift_mv = {max(drifts, key=abs) * 1e3:.4f}")
+    print(f"dim_move_mv = {abs(measured[1].col_v1 - measured[0].col_v1) * 1e3:.4f}")
     print(f"dark_offset_mv = {measured[0].dc_error * 1e3:.4f}")
     print(f"lowest_col_v = {min(min(row.col_v1, row.col_v2) for row in measured):.4f}")
     print(f"highest_col_v = {max(max(row.col_v1, row.col_v2) for row in measured):.4f}")
