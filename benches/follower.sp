@@ -22,10 +22,11 @@ Rin in_src in 1k
 Xbuf in out out ib low low low low high vdd_buffer 0 buffer
 Cnext out 0 2p
 
-* dark steady column level of this corner, as a node the control block can read
+* dark steady column level, as a node the control block can read
 Vdark dark 0 {dark_col}
 
 .control
+.include benches/steady.control
 save v(in) v(out) v(dark) i(vsupply)
 dc Vin 0.05 1.4 0.005
 let error = (v(out) - v(in)) * 1000

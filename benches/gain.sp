@@ -1,7 +1,6 @@
 * Gritta swing gain: two rows of 0.3 V swing at the dark level on a driven column
 .include spice/sampling_core.spice
 .include spice/column_analog.spice
-.include benches/phases.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice
 
@@ -23,6 +22,7 @@ Crst pix_rst 0 5f
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .tran 2n 28u 0 100n
 .control
+.include benches/steady.control
 run
 write rows.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .endc

@@ -1,5 +1,26 @@
-* Dark steady column level of the bench pixel at each corner (gritta/steady.py: 0.49 V at ss_cold,
-* 0.79 V at tt, 1.07 V at ff_hot). The corners differ in supply, so the supply selects the level.
-.param dark_col = {vdd < 1.75 ? 0.49 : (vdd < 1.85 ? 0.79 : 1.07)}
+* DARK STEADY LEVEL
+* A replica of the bench pixel on bench phases, with a supply of its own. The
+* search in benches/steady.control sets replica_start to the fixed point of its
+* one-row map and dark_col to the column after that row's reset.
+.include benches/photodiode.spice
+.include benches/pixel3t.spice
+.include benches/phases.spice
+.param replica_start=1.0 dark_col=0.7
 * the driven column's source sits 50 mV higher, 5 uA across its 10 kOhm
 .param dark_source = {dark_col + 0.05}
+
+Vreplica replica_vdd 0 {vdd}
+Ireplica_ref replica_vdd replica_ibias 1u
+Xreplica_bias replica_ibias replica_ib_load replica_ib_buf replica_vdd 0 bias
+Vreplica_buf replica_vdd replica_ib_buf 0
+Xreplica_load replica_col replica_load_en replica_ib_load replica_vdd 0 col_load
+Xreplica_phase replica_s1 replica_s2 replica_share replica_rd1 replica_rd2 replica_sel replica_rst replica_load_en replica_vdd 0 phases t0=1u
+Xreplica replica_col replica_sel replica_rst replica_iph replica_vdd 0 pixel3t
+Vreplica_iph replica_iph 0 0
+Creplica_line replica_col 0 1p
+Creplica_s1 replica_s1 0 1f
+Creplica_s2 replica_s2 0 1f
+Creplica_share replica_share 0 1f
+Creplica_rd1 replica_rd1 0 1f
+Creplica_rd2 replica_rd2 0 1f
+.ic v(xreplica.pd)={replica_start}

@@ -51,6 +51,7 @@ Cwire_out_full out_full 0 20f
 Cnext_full out_full 0 2p
 
 .control
+.include benches/steady.control
 save v(out) v(out_full)
 tran 2n 9.1u 0 2n
 

@@ -1,7 +1,6 @@
 * Gritta sharing: effective buffer input capacitance from the DC-level shift at swings 0, 0.15 and 0.3 V
 .include spice/sampling_core.spice
 .include spice/column_analog.spice
-.include benches/phases.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice
 
@@ -24,6 +23,7 @@ Crst pix_rst 0 5f
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .tran 2n 70u 0 100n
 .control
+.include benches/steady.control
 run
 write rows.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .endc

@@ -1,5 +1,7 @@
 * Gritta buffer loop gain as a follower into 2 pF, at the lowest and the highest input
 
+.include benches/levels.spice
+
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Iref_low vdd ibias_low 1u
@@ -25,16 +27,15 @@ Xbuf_low in_low inn_low out_low ib_low low low low low high vdd 0 buffer
 Vinject_low inn_low out_low 0 ac 1
 Cnext_low out_low 0 2p
 
-* The highest input is the dark steady level of the bench pixel plus 0.1 V (0.49, 0.79 and 1.07 V
-* at ss_cold, tt and ff_hot). The corners differ in supply, so the supply selects the level. vdd - 0.8 V
-* would miss the top at ff_hot and test 0.4 V above the dark steady level at ss_cold.
-Vin_high in_high_src 0 {vdd < 1.75 ? 0.59 : (vdd < 1.85 ? 0.89 : 1.17)}
+* The highest input is the dark steady level of the bench pixel plus 0.1 V, as simulated at this corner.
+Vin_high in_high_src 0 {dark_col + 0.1}
 Rin_high in_high_src in_high 1k
 Xbuf_high in_high inn_high out_high ib_high low low low low high vdd 0 buffer
 Vinject_high inn_high out_high 0 ac 1
 Cnext_high out_high 0 2p
 
 .control
+.include benches/steady.control
 save v(out_low) v(inn_low) v(out_high) v(inn_high)
 ac dec 40 1 1g
 
