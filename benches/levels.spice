@@ -1,7 +1,9 @@
 * DARK STEADY LEVEL
 * A replica of the bench pixel on bench phases, with a supply of its own. The
 * search in benches/steady.control sets replica_start to the fixed point of its
-* one-row map and dark_col to the column after that row's reset.
+* one-row map and dark_col to the column after that row's reset. Its rows start
+* 0.5 us before t=0, so each search run starts and ends in S1, with the
+* follower's source tied to the photodiode by the load.
 .include benches/photodiode.spice
 .include benches/pixel3t.spice
 .include benches/phases.spice
@@ -14,7 +16,7 @@ Ireplica_ref replica_vdd replica_ibias 1u
 Xreplica_bias replica_ibias replica_ib_load replica_ib_buf replica_vdd 0 bias
 Vreplica_buf replica_vdd replica_ib_buf 0
 Xreplica_load replica_col replica_load_en replica_ib_load replica_vdd 0 col_load
-Xreplica_phase replica_s1 replica_s2 replica_share replica_rd1 replica_rd2 replica_sel replica_rst replica_load_en replica_vdd 0 phases t0=1u
+Xreplica_phase replica_s1 replica_s2 replica_share replica_rd1 replica_rd2 replica_sel replica_rst replica_load_en replica_vdd 0 phases t0=-0.5u
 Xreplica replica_col replica_sel replica_rst replica_iph replica_vdd 0 pixel3t
 Vreplica_iph replica_iph 0 0
 Creplica_line replica_col 0 1p
