@@ -116,3 +116,48 @@ Found in simulation
      - ff_hot, a sample switch closing across a large step, which rows of an image reach (C1 at 0.15 V, the column at 0.94 V). The sampling gate sits up to 2.20 V above the hold node for about 0.4 ns, above the 1.95 V of the plan's terminal budget.
      - Not fixed. The bootswitch's boost was set for the 0.3 V steps of its bench (doc/notes/sampling-bootswitch-overstress.md).
      - bootswitch_stress covers 0.3 V steps only (1.93 V at ff_hot). Open (signoff/pending).
+
+Review of the first cut
+-----------------------
+
+Two readings of the netlists, benches and run files of a clean-clone CI run of the first cut (commit 7492fc7) gave six more cases. The figures in the last column come from the runs named there, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - LR1
+     - blocking
+     - Readout at tt and ss_cold. The column at s1 climbed 5.7, 4.4 and 3.5 mV row after row from the replica's fixed point, so the dim rows measured the soft reset's approach and not the light.
+     - The replica's one-row map started between rows, where the follower's source floats, and its operating point carried a source 64 mV too high into the photodiode. Every map (gritta/steady.py, the readout's replica, benches/levels.spice) now starts and ends 0.5 us into S1, where the load ties the source, and the column's pixel takes both the photodiode and the source level from the replica (doc/notes/readout-steady-start.md).
+     - Row steady_start_move at every corner: 0.086 mV at tt (``signoff sim signoff/gritta.toml readout --corner tt``, commit 2a5e330 with the row added), against 4.4 mV before. ss_cold and ff_hot are judged by the CI run. Fixed.
+   * - LR2
+     - major
+     - A bootswitch closing across 0.94 V at ff_hot puts its gate 2.20 V above the hold node for about 0.4 ns. The stress row steps 0.3 V only.
+     - Not fixed. The boost is set by the boot capacitor for the 0.3 V steps of a row, and a smaller boost costs tracking at the top of the range.
+     - bootswitch_stress and its crossings still step 0.3 V. Open (signoff/pending, bootswitch_large_step_stress).
+   * - LR3
+     - major
+     - Six decks took the dark level from a table keyed by supply, 0.4 V wrong at the crossings.
+     - The plain decks include a replica of the bench pixel (benches/levels.spice) whose fixed point benches/steady.control finds at the corner being run. A run that brackets no fixed point, or finds none in 16 rows, stops with an error.
+     - follower at ff, 85 C, 1.71 V: dark level 0.901 V (the table gave 0.49 V), headroom 0.349 V. At ss, -20 C, 1.89 V: 0.644 V (the table gave 1.07 V). At tt the deck level is 0.816 V, equal to the readout's steady level. Fixed.
+   * - LR4
+     - major
+     - The trim step is the ideal reference current times one poly resistor, so it follows the resistor's corner.
+     - Not fixed. A reference that follows 1/R of the same resistor type would remove the resistor corner and most of its temperature drift, and would leave about -7% and +5% from the transistors.
+     - signoff/crossings.toml, resistors and MIM against the MOS corner: 0.622 mV (span 19.3 mV) at ss, -20 C with res low, 0.948 mV at ff, 85 C, 1.71 V with res high. The span is not yet judged in every sample. Open (signoff/pending).
+   * - LR5
+     - minor
+     - The noise read decks held C1 through a closed s1, so kT/C was counted three times in the swing.
+     - Read decks with s1 and s2 open and a noiseless 1 GOhm hold, kT/C once, through the track deck.
+     - noise at tt: swing 230.2 uV, DC level 139.1 uV. Floating the held node showed the bias line's noise coupling through the pair onto it, which the closed switch had hidden (doc/notes/buffer-noise.md). Fixed, and the 200 uV stretch on the swing is missed by more.
+   * - LR6
+     - major, for the layout
+     - Capacitance between h1 and h2 adds C12 (v2 - H)/(2C) to the DC level, about 0.4 mV per fF.
+     - Belongs to the drawn core, which is not drawn yet. dclevel now judges a dark row after a bottom row and after a top row.
+     - dclevel at tt over 20 mismatch samples (row dc_level_error_mismatch): every sample from -0.36 to +0.69 mV. The extracted C12 waits for the layout. Open (signoff/pending).
