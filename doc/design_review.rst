@@ -135,7 +135,7 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
      - blocking
      - Readout at tt and ss_cold. The column at s1 climbed 5.7, 4.4 and 3.5 mV row after row from the replica's fixed point, so the dim rows measured the soft reset's approach and not the light.
      - The replica's one-row map started between rows, where the follower's source floats, and its operating point carried a source 64 mV too high into the photodiode. Every map (gritta/steady.py, the readout's replica, benches/levels.spice) now starts and ends 0.5 us into S1, where the load ties the source, and the column's pixel takes both the photodiode and the source level from the replica (doc/notes/readout-steady-start.md).
-     - Row steady_start_move at every corner: 0.086 mV at tt (``signoff sim signoff/gritta.toml readout --corner tt``, commit 2a5e330 with the row added), against 4.4 mV before. ss_cold and ff_hot are judged by the CI run. Fixed.
+     - Row steady_start_move at every corner: 0.024 to 0.097 mV in the CI run of commit da75c46 (0.097 mV at ss_cold), against 4.4 and 3.9 mV before. Fixed.
    * - LR2
      - major
      - A bootswitch closing across 0.94 V at ff_hot puts its gate 2.20 V above the hold node for about 0.4 ns. The stress row steps 0.3 V only.
@@ -160,4 +160,4 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
      - major, for the layout
      - Capacitance between h1 and h2 adds C12 (v2 - H)/(2C) to the DC level, about 0.4 mV per fF.
      - Belongs to the drawn core, which is not drawn yet. dclevel now judges a dark row after a bottom row and after a top row.
-     - dclevel at tt over 20 mismatch samples (row dc_level_error_mismatch): every sample from -0.36 to +0.69 mV. The extracted C12 waits for the layout. Open (signoff/pending).
+     - dclevel at tt over 20 mismatch samples (row dc_level_error_mismatch, CI run of commit da75c46): every sample from -0.36 to +0.69 mV. A dark row after a bottom row reads 0.043 mV lower than after a top row on the schematic. The extracted C12 waits for the layout. Open (signoff/pending).

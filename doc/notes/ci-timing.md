@@ -18,3 +18,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 83791a9 wit
 - One trim step is one row of the column on bench phases in the sample's ngspice session, about 1 s. A whole sample, with the steady-state search, the priming row, the search and the step and span codes, takes 15 to 17 s.
 - The readout was first timed out at 30 minutes (doc/notes/transient-step-limit.md), and a later form with three extra rows for the steady dark and 5 fA cases took 33 min for the whole CI run. Starting the readout itself from the dark steady level brought it to the 18 min above.
 - The plan expected about 3 s of CPU per simulated microsecond of the sequencer. The standalone check measures 5 to 7 s (doc/notes/sequencer-cpu.md).
+
+## With the crossings and the core's configuration
+
+The `.ci/run` on a clean clone of commit da75c46 with an empty HOME took about 15 min of wall time on 8 cores (14:43:52 to 14:58:59 by the file times of its log). signoff/core.toml and signoff/crossings.toml take a few seconds each. In signoff/gritta.toml the spec group took 883 s, and the crossings of supply and temperature (twelve runs for each of eight short benches) and the 20 dclevel mismatch samples run beside the readout, which still sets the length.
