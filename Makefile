@@ -4,7 +4,10 @@ YOSYS ?= yosys
 CONFIG := signoff/gritta.toml
 RTL := build/rtl
 
-.PHONY: all rtl tables unit sequencer-check signoff check readout pixel-headroom follower-crossings clean
+GDS := build/gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all rtl layout picture tables unit sequencer-check signoff check readout pixel-headroom follower-crossings clean
 
 all: rtl
 
@@ -18,6 +21,21 @@ $(RTL)/sequencer.v: rtl/sequencer.sv tools/sequencer.tcl
 $(RTL)/sequencer.spice: $(RTL)/sequencer.v tools/sequencer_spice.py
 	$(PYTHON) tools/sequencer_spice.py $< $@
 
+# DRAWN SAMPLING CORE
+layout: $(GDS)/sampling_core.gds
+
+$(GDS)/devices/devices.log: layout/devices.tcl
+	mkdir -p $(GDS)/devices
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $@ 2>&1
+	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_2_l2 nfet_lvt_1 pfet_1 pfet_0p84 pfet_0p42; do \
+	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
+
+$(GDS)/sampling_core.gds: layout/sampling_core.py $(GDS)/devices/devices.log
+	$(PYTHON) layout/sampling_core.py --out $@
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py $(GDS)/sampling_core.gds doc/sampling_core.png
+
 # SIZING TABLES
 tables:
 	$(PYTHON) tools/gmid.py --out tables
@@ -30,13 +48,13 @@ sequencer-check: rtl
 	$(PYTHON) tests/sequencer_check.py
 
 # Every configuration in signoff/ is run, even after one fails.
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # The sequencer check runs beside signoff, which is the long part.
-check: unit rtl
+check: unit rtl layout
 	$(MAKE) -j2 sequencer-check signoff
 
 # MAIN JOB

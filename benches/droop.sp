@@ -1,5 +1,4 @@
 Hold droop of both sampling capacitors with the column as the row leaves it
-.include spice/sampling_core.spice
 .param edge=1n
 .param offset=0.05
 

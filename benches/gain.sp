@@ -1,5 +1,4 @@
 * Gritta swing gain: two rows of 0.3 V swing at the dark level on a driven column
-.include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice

@@ -1,5 +1,4 @@
 Hold droop of the sampling core alone, the column 0.3 V above and below the held level
-.include spice/sampling_core.spice
 .param edge=1n
 .param held=0.5
 

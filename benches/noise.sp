@@ -1,5 +1,4 @@
 * Gritta noise estimate: sampled column noise, read noise and shared read noise from .noise, with kT/C
-.include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include benches/pixel3t.spice
 

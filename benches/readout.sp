@@ -1,5 +1,4 @@
 * Gritta readout: column, pixel and sequencer from the dark steady level, a settling row, a dark row and 8 rows from 5 fA to 150 pA
-.include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include spice/gritta_column.spice
 .include build/rtl/sequencer.spice

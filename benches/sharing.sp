@@ -1,5 +1,4 @@
 * Gritta sharing: effective buffer input capacitance from the DC-level shift at swings 0, 0.15 and 0.3 V
-.include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice

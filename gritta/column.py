@@ -27,7 +27,6 @@ def deck(header, netlist, source, code=16, iph_pa=0.0, pd_start=None, levels_v=(
         lines = ["* gritta column session", handle.read(), ".option reltol=1e-4"]
     lines += [f".include {path}" for path in (
         netlist,
-        os.path.join(ROOT, "spice", "sampling_core.spice"),
         os.path.join(ROOT, "spice", "column_analog.spice"),
         os.path.join(ROOT, "benches", "phases.spice"),
     )]

@@ -33,8 +33,4 @@ XDUMMY14 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
 XDUMMY15 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
 XDUMMY16 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
 
-* WIRE ESTIMATES
-Cwire_h1 h1 vss 15f $ top-plate route through the array, about 150 um
-Cwire_h2 h2 vss 15f $ same route length as h1
-Cwire_col col vss 5f $ core input to both switches, about 50 um
 .ends sampling_core
