@@ -41,6 +41,7 @@ TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 CHANNEL_START = 2.4   # first track from the row's centre line
 STUB_WIDTH = 0.26
+JOG_Y = -1.7          # below every device's guard ring, above the first track
 
 
 def snap(value):
@@ -136,7 +137,8 @@ def track_y(channel, index):
 def draw_row(cell, devices, placed, upper, lower, links, extra):
     """Places one row of transistors with a gate channel above and a source/drain channel below.
 
-    placed: (device, x, left strip, gate, right strip, bulk); upper and lower give each
+    placed: (device, x, left strip, gate, right strip, bulk), and where the right strip's
+    stub steps aside, how far from the device's centre; upper and lower give each
     net its track; links are (net, x) met1 jumpers between a net's two tracks; extra
     are (channel, net, x) points that a track must also reach, where it leaves the row.
     """
@@ -150,14 +152,23 @@ def draw_row(cell, devices, placed, upper, lower, links, extra):
         via1(cell, x, y)
         taps[channel].setdefault(net, []).append(x)
 
-    for name, x, source, gate, drain, bulk in placed:
+    for name, x, source, gate, drain, bulk, *aside in placed:
         device = devices[name]
         cell.add(gdstk.Reference(device.cell, (x, 0)))
         (gx0, gy0), (gx1, gy1) = device.gate
         stub("upper", gate, x + (gx0 + gx1) / 2, gy0)
-        for net, box in ((source, device.source), (drain, device.drain)):
-            (sx0, sy0), (sx1, sy1) = box
-            stub("lower", net, x + (sx0 + sx1) / 2, sy1)
+        (sx0, sy0), (sx1, sy1) = device.source
+        stub("lower", source, x + (sx0 + sx1) / 2, sy1)
+        (dx0, dy0), (dx1, dy1) = device.drain
+        strip_x = x + (dx0 + dx1) / 2
+        if aside:
+            rect(cell, "met1", strip_x - STUB_WIDTH / 2, JOG_Y - STUB_WIDTH / 2,
+                 strip_x + STUB_WIDTH / 2, dy1)
+            rect(cell, "met1", strip_x - STUB_WIDTH / 2, JOG_Y - STUB_WIDTH / 2,
+                 x + aside[0] + STUB_WIDTH / 2, JOG_Y + STUB_WIDTH / 2)
+            stub("lower", drain, x + aside[0], JOG_Y + STUB_WIDTH / 2)
+        else:
+            stub("lower", drain, strip_x, dy1)
         ring = x + device.ring_x
         square(cell, "mcon", ring, 0, 0.17)
         stub("lower", bulk, ring, 0.2)
@@ -223,24 +234,27 @@ SHARE_SWITCH = [
     ("pfet_0p84", 9.0, "vdd", "clkn", "gate", "vdd"),         # XMI2P
     ("nfet_0p42", 12.0, "vss", "gate", "gateb", "vss"),       # XMI3N
     ("pfet_0p84", 15.0, "vdd", "gate", "gateb", "vdd"),       # XMI3P
-    ("nfet_0p42", 18.0, "a", "gateb", "a", "vss"),            # XMDA
-    ("nfet_0p84", 21.0, "a", "gate", "b", "vss"),             # XMS
-    ("nfet_0p42", 24.0, "b", "gateb", "b", "vss"),            # XMDB
+    ("nfet_0p42", 18.0, "b", "gateb", "b", "vss"),            # XMDB
+    ("nfet_0p84", 21.0, "b", "gate", "a", "vss", 1.3),        # XMS
+    ("nfet_0p42", 24.0, "a", "gateb", "a", "vss"),            # XMDA
 ]
 SHARE_UPPER = {"share": 0, "clkn": 1, "gate": 2, "gateb": 3}
-# a and b, the two held nodes, each run between two vss tracks
-SHARE_LOWER = {"vdd": 0, "clkn": 1, "gate": 2, "gateb": 3, "vss": 4, "a": 5, "vss_middle": 6,
-               "b": 7, "vss_outer": 8}
+# a and b, the two held nodes, each run between two vss tracks. The a stub of XMS
+# steps aside under the device, so the two stubs run side by side for 1 um only,
+# and the a track starts right of every b stub, so no b stub crosses it.
+SHARE_LOWER = {"vss_upper": 0, "a": 1, "vss_middle": 2, "b": 3, "vss": 4, "gateb": 5,
+               "gate": 6, "clkn": 7, "vdd": 8}
 SHARE_LINKS = [("clkn", 4.5), ("gate", 10.5), ("gateb", 16.5)]
 
 # TOP LEVEL
 # The held nodes leave the share switch 0.6 um above and below the array's axis,
 # so h1 and h2 run mirror images from the switches to the array.
-ROW_Y = 21.0          # bootswitch rows above and below the axis
-SHARE_Y = 6.0
+ROW_Y = 19.0          # bootswitch rows above and below the axis
+SHARE_Y = 3.6
 VDD_X, COL_X = -6.0, -4.0
 VSS_X = 74.0          # vss spine, 1.34 um or more from the boot capacitor
 HELD_X = 76.5        # h1 and h2 down to the held-node tracks
+BALANCE_Y = 5.0      # XCBAL under the h1 line, 1.34 um or more from other met3
 ARRAY_X = 81.0
 
 
@@ -298,7 +312,7 @@ def share_row(library, devices):
     cell = library.new_cell("share_row")
     extra = [("upper", "share", -1.7), ("lower", "vdd", VDD_X), ("lower", "vss", VSS_X),
              ("lower", "a", HELD_X), ("lower", "b", HELD_X)]
-    for shield_track in ("vss_middle", "vss_outer"):
+    for shield_track in ("vss_upper", "vss_middle"):
         extra += [("lower", shield_track, 17.5), ("lower", shield_track, VSS_X)]
     draw_row(cell, devices, SHARE_SWITCH, SHARE_UPPER, SHARE_LOWER, SHARE_LINKS, extra)
     return cell
@@ -435,6 +449,11 @@ def build():
             via3(top, HELD_X, y)
         low, high = min(*ys, end) - 0.3, max(*ys, end) + 0.3
         rect(top, "met4", HELD_X - TRACK / 2, low, HELD_X + TRACK / 2, high)
+
+    # XCBAL, its bottom plate wide enough to reach the vss spine with no met3 edge
+    # nearer the capm than 1.34 um
+    mim(top, HELD_X - 0.75, BALANCE_Y - 0.75, 1.5, 1.5)
+    rect(top, "met3", VSS_X, BALANCE_Y - 2.15, ARRAY_X - TAB, BALANCE_Y + 2.15)
 
     # Supplies and the column
     rows = (ROW_Y, 0.0, -ROW_Y)
