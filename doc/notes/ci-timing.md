@@ -22,3 +22,20 @@ The figures below come from one `.ci/run` on a clean clone of commit 83791a9 wit
 ## With the crossings and the core's configuration
 
 The `.ci/run` on a clean clone of commit da75c46 with an empty HOME took about 15 min of wall time on 8 cores (14:43:52 to 14:58:59 by the file times of its log). signoff/core.toml and signoff/crossings.toml take a few seconds each. In signoff/gritta.toml the spec group took 883 s, and the crossings of supply and temperature (twelve runs for each of eight short benches) and the 20 dclevel mismatch samples run beside the readout, which still sets the length.
+
+## Passives against transistors
+
+signoff/crossings.toml now runs the short benches at ss_cold_rclow and ff_hot_rchigh as well as the trim DAC. One `signoff run signoff/crossings.toml -j 2` on the tree of commit 5b584db took 414 s of wall time and 810 s of CPU. Bench times are the spans between each run's deck and its log in build/signoff/crossings/spec, and for the dclevel command the CPU time of its own `signoff sim` runs.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| gain | 40 (20 samples at each corner) | 22 s | 531 s |
+| droop | 2 | 32 s | 64 s |
+| follower | 2 | 28 s | 47 s |
+| dclevel | 2 | 20 s | 37 s |
+| settle | 2 | 20 s | 35 s |
+| sharing | 2 | 18 s | 32 s |
+| bootswitch | 2 | 13 s | 25 s |
+| stability, trimdac, noise, pixel | 2 each | 10 s | 32 s |
+
+The readout and the trim search are not run in this configuration. At two corners they would add about 36 and 11 CPU-minutes (from the times above).
