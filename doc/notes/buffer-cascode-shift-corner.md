@@ -1,6 +1,6 @@
 # Buffer against the resistor and MIM corners
 
-The cascode gate of the buffer sits a drop across XRSH (about 200 kOhm of res_high_po) below the tail, and the current through XRSH is the 1 uA bleed of XMSK, which the MOS bias chain sets. The shift is therefore the poly sheet resistance times a transistor current, and it moves with the resistor corner while the transistors stay where they are. The kit's res_high_po runs from 277 to 370 ohm per square between its low and high corners (325 typical), and its cap_mim_m3_1 from 1.78 to 2.23 fF/um2.
+The cascode gate of the buffer sits a drop across XRSH (about 200 kOhm of res_high_po) and one diode below the tail, and the current through XRSH is the 1 uA bleed of XMSK, which the MOS bias chain sets. The shift is therefore the poly sheet resistance times a transistor current, and it moves with the resistor corner while the transistors stay where they are. The kit's res_high_po runs from 277 to 370 ohm per square between its low and high corners (325 typical), and its cap_mim_m3_1 from 1.78 to 2.23 fF/um2.
 
 signoff/crossings.toml puts the passives at the opposite extreme of the MOS corner: ss_cold_rclow (ss, -20 C, 1.71 V, res and cap low) and ff_hot_rchigh (ff, 85 C, 1.71 V, res and cap high).
 
