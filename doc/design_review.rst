@@ -159,5 +159,5 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
    * - LR6
      - major, for the layout
      - Capacitance between h1 and h2 adds C12 (v2 - H)/(2C) to the DC level, about 0.4 mV per fF.
-     - Belongs to the drawn core, which is not drawn yet. dclevel now judges a dark row after a bottom row and after a top row.
-     - dclevel at tt over 20 mismatch samples (row dc_level_error_mismatch, CI run of commit da75c46): every sample from -0.36 to +0.69 mV. A dark row after a bottom row reads 0.043 mV lower than after a top row on the schematic. The extracted C12 waits for the layout. Open (signoff/pending).
+     - The drawn core has a vss shield beside every strap and between the A and B units, and no signal crosses the array. The share switch's a and b tracks each run between two vss tracks. dclevel judges a dark row after a bottom row and after a top row, on the extracted core (doc/notes/sampling-core-layout.md).
+     - Extracted C12 0.54 fF, a term of 0.19 mV at v2 - H = 0.7 V. dclevel on the extracted core: 0.37, -0.23 and 0.66 mV at tt, ss_cold and ff_hot (`signoff sim`, tree of commit 97bcb0d). Fixed.
