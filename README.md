@@ -28,10 +28,16 @@ Every analog block is a hand-written SPICE subcircuit under spice/, with the rea
 | share_switch | spice/share_switch.spice | NMOS share switch with half-size dummies |
 | selector | spice/selector.spice | two nfet_01v8_lvt read switches, rd1 and rd2 |
 | buffer | spice/buffer.spice | pfet_01v8_lvt pair in its own n-well on a bootstrapped cascode, Miller second stage with class-AB output sources, 5-bit trim whose LSB current follows gm |
-| sampling_core | spice/sampling_core.spice | C1 and C2 as four 0.25 pF units each, sixteen dummy units, both bootswitches and the share switch |
+| sampling_core | spice/sampling_core.spice, layout/sampling_core.py | C1 and C2 as four 0.25 pF units each, sixteen dummy units, both bootswitches, the share switch, and XCBAL, which balances the buffer's input on C2; drawn, and simulated as extracted |
 | column_analog | spice/column_analog.spice | the analog column with its estimated wire loads |
 | sequencer | rtl/sequencer.sv | row sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
 | gritta_column | spice/gritta_column.spice | the top: column_analog and the sequencer |
+
+## Layout
+
+The sampling core is drawn by layout/sampling_core.py, a gdstk script that places the transistors of the kit's Magic generators (layout/devices.tcl) and draws the capacitor array, the wells, the taps and the wiring. `make layout` writes build/gds/sampling_core.gds, and `make picture` the image below. C1 and C2 sit in common centroid (ABBA over BAAB) inside a ring of dummy units, their top plates routed as point images of each other with a vss shield between every A and B strap. The two bootswitches and the share switch sit in three rows on the left. Every column bench simulates the core as Magic extracts it, and signoff/core.toml signs off its DRC, LVS and hold droop (doc/notes/sampling-core-layout.md).
+
+![Sampling core](doc/sampling_core.png)
 
 ## Row sequence
 
@@ -120,12 +126,12 @@ The same run gave core_hold_droop 0.081 mV at ff_hot on the core's schematic (si
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/gritta.toml | models | every row of the specification and the project's own rows, on the column's transistors at tt, ss_cold and ff_hot, with the crossings of supply and temperature on the short benches |
-| signoff/core.toml | analog | the sampling core alone, with DRC, LVS, extraction and core_hold_droop once it is drawn; the layout is not drawn yet, so the row runs on the schematic and stands in signoff/pending |
-| signoff/crossings.toml | models | the trim DAC with the poly resistors and MIM at the opposite extreme of the MOS corner (ss at -20 C and ff at 85 C, both at 1.71 V) |
+| signoff/core.toml | analog | the drawn sampling core alone: DRC in KLayout and Magic, LVS, extraction, core_hold_droop on the extracted core at ff_hot, its area, and the planted layout fault |
+| signoff/crossings.toml | models | the short benches with the poly resistors and MIM at the opposite extreme of the MOS corner (ss at -20 C and ff at 85 C, both at 1.71 V) |
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Magic, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout.
+The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout.
 
 On a fresh machine, the main job (the whole column with the pixel and the transistor-level sequencer at tt, printing v1, v2 and the DC level of each of the 8 levels) is
 
@@ -144,6 +150,8 @@ which is what `.ci/run` calls.
 | Make target | What it does |
 |---|---|
 | rtl | synthesises the sequencer and writes it as a subcircuit of kit cells |
+| layout | writes the generators' transistors and then the drawn sampling core to build/gds |
+| picture | renders the drawn core to doc/sampling_core.png through KLayout |
 | unit | unit tests of the raw reader, the row extractor and the trim search |
 | sequencer-check | the sequencer's transistors at tt, every edge and phase code checked |
 | signoff | `signoff run` on every configuration in signoff/, then signoff/pending |
