@@ -110,12 +110,22 @@ Found in simulation
      - major
      - ff_hot, a row whose column lies 0.6 V above the previous shared level. The buffer was still recovering from the input step when s1 opened, and its moving gate charge put C1 7 mV above the column: a DC-level error of 3.25 mV.
      - Class-AB output sources, so stage1 no longer runs to ground while out slews, and the bleed sinks moved below the cascodes, so a cut-off pair device no longer drops its drain (doc/notes/buffer-large-step.md).
-     - dclevel at ff_hot: 0.74 mV, the dark steady row 0.23 mV. The settle bench prints full-range steps, within 0.09 mV at tt and ss_cold but 0.71 mV up and 1.34 mV down at ff_hot, 0.8 us after the edge, against a 0.5 mV aim. Open (signoff/pending).
+     - dclevel at ff_hot: 0.74 mV, the dark steady row 0.23 mV. The settle bench prints full-range steps, within 0.09 mV at tt and ss_cold but 0.71 mV up and 1.34 mV down at ff_hot, 0.8 us after the edge, against a 0.5 mV aim. At ff_hot_rchigh they are 4.65 mV up and 7.56 mV down, because the Miller MIM at its high corner slows the fall. Open (signoff/pending).
    * - S2
      - major
      - ff_hot, a sample switch closing across a large step, which rows of an image reach (C1 at 0.15 V, the column at 0.94 V). The sampling gate sits up to 2.20 V above the hold node for about 0.4 ns, above the 1.95 V of the plan's terminal budget.
      - Not fixed. The bootswitch's boost was set for the 0.3 V steps of its bench (doc/notes/sampling-bootswitch-overstress.md).
      - bootswitch_stress covers 0.3 V steps only (1.93 V at ff_hot). Open (signoff/pending).
+   * - S3
+     - major
+     - ff at 85 C and 1.71 V with the poly resistors and MIM high (ff_hot_rchigh). The follower's lowest input is 0.17 V against 0.15 V, because the cascode shift is a MOS current times a poly resistor and grows 25% with the resistor.
+     - Not fixed. A bleed current that follows 1/R of the same resistor type would cancel the sheet resistance (doc/notes/buffer-cascode-shift-corner.md).
+     - Row follower_bottom_rc in signoff/crossings.toml: 0.17 V at ff_hot_rchigh, 0.05 V at ss_cold_rclow. Open (signoff/pending).
+   * - S4
+     - major
+     - The column on the extracted core at tt. The sharing bench gave 7.56 fF of effective input capacitance, against 4.28 fF on the schematic and the 6 fF row, because C2 carried 1.3 fF more wiring than C1 and C12 added its own term.
+     - XCBAL, a 1.5 um MIM on h1, balances the buffer's input and the extra wiring on the C2 side (doc/notes/sampling-core-layout.md).
+     - sharing on the extracted core: 2.36, 0.96 and 3.71 fF at tt, ss_cold and ff_hot, and 3.90 fF at ss_cold_rclow (`signoff sim` and `signoff run signoff/crossings.toml`, tree of commit 97bcb0d and later). Fixed.
 
 Review of the first cut
 -----------------------
