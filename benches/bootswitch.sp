@@ -1,18 +1,21 @@
 Bootstrapped sample switch: tracking, hold leakage and device voltages
 .param edge=1n
+.include benches/levels.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * COLUMN SOURCE
-* Every closing sees at most 0.3 V across the switch, as a row does, so the
-* boosted gate stays within its limit against the hold node.
+* The first closings step 0.3 V at most, as within a row. The last two step
+* across the whole column range, 0.15 V to the dark steady level, in both
+* directions, as the first row after a bright one or after a dark one does.
 Vcolumn source 0 PWL(0 0.45 1.5u 0.45 {1.5u+edge} 0.15 4u 0.15 {4u+edge} 0.45
 + 5.5u 0.45 {5.5u+edge} 0.4 7.1u 0.4 {7.1u+edge} 0.2 29.1u 0.2 {29.1u+edge} 0.5
 + 51.5u 0.5 {51.5u+edge} {vdd-1.1} 53.5u {vdd-1.1} {53.5u+edge} {vdd-0.8}
 + 55.1u {vdd-0.8} {55.1u+edge} {vdd-1.0} 75.6u {vdd-1.0} {75.6u+edge} {vdd-1.1}
-+ 77.1u {vdd-1.1} {77.1u+edge} {vdd-0.8})
++ 77.1u {vdd-1.1} {77.1u+edge} {vdd-0.8} 98u {vdd-0.8} {98u+edge} 0.15
++ 102u 0.15 {102u+edge} {dark_col} 106u {dark_col} {106u+edge} 0.15)
 Rcolumn source col 10k
 Cline col 0 1p
 
@@ -25,7 +28,10 @@ Vclock clock_source 0 PWL(0 0 0.2u 0 {0.2u+edge} {vdd} 1.2u {vdd} {1.2u+edge} 0
 + 50u 0 {50u+edge} {vdd} 51u {vdd} {51u+edge} 0
 + 52u 0 {52u+edge} {vdd} 53u {vdd} {53u+edge} 0
 + 54u 0 {54u+edge} {vdd} 55u {vdd} {55u+edge} 0
-+ 76u 0 {76u+edge} {vdd} 77u {vdd} {77u+edge} 0)
++ 76u 0 {76u+edge} {vdd} 77u {vdd} {77u+edge} 0
++ 100u 0 {100u+edge} {vdd} 101u {vdd} {101u+edge} 0
++ 104u 0 {104u+edge} {vdd} 105u {vdd} {105u+edge} 0
++ 108u 0 {108u+edge} {vdd} 109u {vdd} {109u+edge} 0)
 Rclock clock_source clk 1k
 
 * SWITCH AND HOLD NODE
@@ -41,9 +47,10 @@ Xselector hold hold buffer_in rd1 0 vdd 0 selector
 Cbuffer buffer_in 0 5f $ buffer input estimate
 
 .control
+.include benches/steady.control
 save v(col) v(hold) v(clk) v(vdd) v(vss) i(vprobe) v(xboot.gate) v(xboot.top) v(xboot.bottom) v(xboot.pgate)
 + v(xboot.clkn) v(xboot.clkf) v(xboot.delay1) v(xboot.delay2) v(xboot.clkb)
-tran 1n 98u
+tran 1n 110u
 
 * TRACKING
 meas tran hold_low find v(hold) at=3u
@@ -52,7 +59,12 @@ meas tran hold_step find v(hold) at=5u
 meas tran column_step find v(col) at=5u
 meas tran hold_high find v(hold) at=55u
 meas tran column_high find v(col) at=55u
+meas tran hold_rise find v(hold) at=105u
+meas tran column_rise find v(col) at=105u
+meas tran hold_fall find v(hold) at=109u
+meas tran column_fall find v(col) at=109u
 let track_err_mv = 1e3*max(max(abs(hold_high-column_high), abs(hold_low-column_low)), abs(hold_step-column_step))
+let track_err_mv = max(track_err_mv, 1e3*max(abs(hold_rise-column_rise), abs(hold_fall-column_fall)))
 print track_err_mv
 
 * LEAKAGE
@@ -67,22 +79,40 @@ print leak_pa
 * The largest spread of a device's terminals is its worst pair. The sampling
 * device's gate to bulk is left out and printed on its own.
 define spread(p, q, r, s) max(max(p, q), max(r, s)) - min(min(p, q), min(r, s))
-let sample_v = max(vecmax(spread(v(col), v(xboot.gate), v(hold), v(hold))), vecmax(spread(v(col), v(hold), v(vss), v(vss))))
-let boot_cap_v = vecmax(abs(v(xboot.top) - v(xboot.bottom)))
-let charge_v = vecmax(spread(v(vdd), v(xboot.gate), v(xboot.top), v(xboot.top)))
-let bottom_v = vecmax(spread(v(xboot.bottom), v(xboot.clkb), v(vss), v(vss)))
-let input_v = vecmax(spread(v(col), v(xboot.gate), v(xboot.bottom), v(xboot.bottom)))
-let down_v = vecmax(spread(v(xboot.gate), v(xboot.pgate), v(xboot.bottom), v(xboot.bottom)))
-let top_v = vecmax(spread(v(xboot.top), v(xboot.pgate), v(xboot.gate), v(xboot.top)))
-let pgate_v = max(vecmax(spread(v(xboot.pgate), v(xboot.clkf), v(vdd), v(vdd))), vecmax(spread(v(xboot.pgate), v(xboot.clkf), v(xboot.bottom), v(vss))))
-let well_v = vecmax(abs(v(vdd) - v(xboot.bottom)))
-let buffer_v = max(vecmax(spread(v(clk), v(xboot.clkn), v(vdd), v(vss))), vecmax(spread(v(xboot.clkn), v(xboot.clkf), v(vdd), v(vss))))
-let buffer_v = max(buffer_v, max(vecmax(spread(v(xboot.clkf), v(xboot.delay1), v(vdd), v(vss))), vecmax(spread(v(xboot.delay1), v(xboot.delay2), v(vdd), v(vss)))))
-let buffer_v = max(buffer_v, vecmax(spread(v(xboot.delay2), v(xboot.clkb), v(vdd), v(vss))))
-let max_terminal_v = max(max(max(sample_v, boot_cap_v), max(charge_v, bottom_v)), max(max(input_v, down_v), max(top_v, pgate_v)))
-let max_terminal_v = max(max_terminal_v, max(well_v, buffer_v))
+let sample = max(spread(v(col), v(xboot.gate), v(hold), v(hold)), spread(v(col), v(hold), v(vss), v(vss)))
+let boot_cap = abs(v(xboot.top) - v(xboot.bottom))
+let charge = spread(v(vdd), v(xboot.gate), v(xboot.top), v(xboot.top))
+let bottom = spread(v(xboot.bottom), v(xboot.clkb), v(vss), v(vss))
+let input = spread(v(col), v(xboot.gate), v(xboot.bottom), v(xboot.bottom))
+let down = spread(v(xboot.gate), v(xboot.pgate), v(xboot.bottom), v(xboot.bottom))
+let top = spread(v(xboot.top), v(xboot.pgate), v(xboot.gate), v(xboot.top))
+let pgate = max(spread(v(xboot.pgate), v(xboot.clkf), v(vdd), v(vdd)), spread(v(xboot.pgate), v(xboot.clkf), v(xboot.bottom), v(vss)))
+let well = abs(v(vdd) - v(xboot.bottom))
+let buffer = max(spread(v(clk), v(xboot.clkn), v(vdd), v(vss)), spread(v(xboot.clkn), v(xboot.clkf), v(vdd), v(vss)))
+let buffer = max(buffer, max(spread(v(xboot.clkf), v(xboot.delay1), v(vdd), v(vss)), spread(v(xboot.delay1), v(xboot.delay2), v(vdd), v(vss))))
+let buffer = max(buffer, spread(v(xboot.delay2), v(xboot.clkb), v(vdd), v(vss)))
+let worst = max(max(max(sample, boot_cap), max(charge, bottom)), max(max(input, down), max(top, pgate)))
+let worst = max(worst, max(well, buffer))
+let sample_v = vecmax(sample)
+let boot_cap_v = vecmax(boot_cap)
+let charge_v = vecmax(charge)
+let bottom_v = vecmax(bottom)
+let input_v = vecmax(input)
+let down_v = vecmax(down)
+let top_v = vecmax(top)
+let pgate_v = vecmax(pgate)
+let well_v = vecmax(well)
+let buffer_v = vecmax(buffer)
+let max_terminal_v = vecmax(worst)
 print sample_v boot_cap_v charge_v bottom_v input_v down_v top_v pgate_v well_v buffer_v
 print max_terminal_v
+
+* Summed over every closing, so a long overstress shows even where its peak is low.
+let overstress = worst gt 1.95
+meas tran overstress_s integ overstress from=0 to=110u
+let overstress_ns = 1e9*overstress_s
+print overstress_ns
+
 let gate_bulk_v = vecmax(abs(v(xboot.gate,vss)))
 print gate_bulk_v
 
