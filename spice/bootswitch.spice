@@ -2,7 +2,7 @@
 XMS in gate out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boosted Ron near 0.9 kOhm, 1 ns on 1 pF
 
 * BOOT CAPACITOR
-XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, a boost of 1.64 V at ff_hot on a low column, 1.36 V at its top
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, a boost of 1.64 V at ff_hot on a low column and 1.34 V at its top after 1 us of leakage
 XMCHG vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the boot capacitor to vdd in hold
 XMBOT bottom clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the bottom plate in hold
 
