@@ -10,4 +10,4 @@ We reworked the gate path:
 
 After the rework the same testbench prints 1.86 V at tt, 1.80 V at ss_cold and 1.93 V at ff_hot.
 
-Note that a closing step much larger than 0.3 V still overstresses the switch briefly. With C1 at 0.15 V and the column at vdd - 0.8 V, the gate sits up to 2.20 V above the hold node for about 0.4 ns at ff_hot (2.18 V for 0.33 ns at tt, from a hand-run deck). This can happen on the first row after power-up, and the testbench does not cover it.
+A closing step much larger than 0.3 V still overstressed the switch with these sizes, because the plate was released before the hold node had met the column. With C1 at 0.15 V and the column at vdd - 0.8 V, the gate sat up to 2.20 V above the hold node for about 0.4 ns at ff_hot. The testbench now steps across the whole column range, and the later sizes are in the note "Bootswitch overstress on full-range steps".
