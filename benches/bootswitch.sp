@@ -9,7 +9,7 @@ Vss vss 0 0
 * COLUMN SOURCE
 * The first closings step 0.3 V at most, as within a row. The last two step
 * across the whole column range, 0.15 V to the dark steady level, in both
-* directions, as the first row after a bright one or after a dark one does.
+* directions, which bounds a closing between a bright row and a dark one.
 Vcolumn source 0 PWL(0 0.45 1.5u 0.45 {1.5u+edge} 0.15 4u 0.15 {4u+edge} 0.45
 + 5.5u 0.45 {5.5u+edge} 0.4 7.1u 0.4 {7.1u+edge} 0.2 29.1u 0.2 {29.1u+edge} 0.5
 + 51.5u 0.5 {51.5u+edge} {vdd-1.1} 53.5u {vdd-1.1} {53.5u+edge} {vdd-0.8}

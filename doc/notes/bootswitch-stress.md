@@ -1,0 +1,67 @@
+# Bootswitch overstress on full-range steps
+
+The bootswitch testbench used to close the switch on steps of 0.3 V at most, as within a row. The sequence can close it across a much larger difference, between a bright row and a dark one in either order, and the widest case that the column range allows puts the hold node at one end of the range (0.15 V) and the column at the other (the dark steady level). The testbench now ends with that closing in both directions, at the dark level that its own replica pixel (benches/levels.spice) finds at the corner being run, and prints the total time that any device spends above 1.95 V (overstress_ns) beside max_terminal_v.
+
+With the first-cut sizes the new testbench printed max_terminal_v = 2.197 V at ff_hot, above 1.95 V for 0.375 ns (`signoff sim signoff/gritta.toml bootswitch --corner ff_hot --at vdd=1.89 --at temp=85`, commit 592dbb1). The pair was the sampling gate against the hold node on the dark-after-bright closing. Seven of the thirteen distinct runs over the corners and crossings missed 1.95 V (table below). The older testbench, with its 0.3 V steps only, had already printed 1.967 V at ss, -20 C and 1.89 V (commit ab82331).
+
+## Cause
+
+- The plate clock clkb lagged pgate by only 0.37 ns at ff_hot. The gate rose to 1.85 V within 0.1 ns while the bottom plate was still grounded, and the hold node had moved only 0.12 V toward the column when the plate was released. The full boost (1.65 V) then landed on a gate whose hold node was still about 0.6 V below the column, and the gate sat 2.20 V above the hold node until the two 1 pF nodes met.
+- At 1.89 V only 60 mV is left above the supply, and the fast internal edges used it up. The rise of clkf kicked pgate above vdd through the overlap of XMPGP and XMPGN, and the fall of pgate kicked the gate node below vss before XMTOP conducted at ss and -20 C. Both put 1.96 to 1.97 V across XMPGN, XMCHG and XMTOP.
+
+## Fix
+
+Only device sizes changed. Every device and net is as before.
+
+| Device | Before | After | Purpose |
+|---|---|---|---|
+| XMD1 | w=2 l=2 | w=8 l=4 | longer plate-clock lag |
+| XMD2 | w=2 l=2 | w=4 l=4 | longer plate-clock lag |
+| XMI3P | w=0.84 l=0.15 | w=1.68 l=0.15 | more load on clkf against the kick from clkn |
+| XMI3N | w=0.42 l=0.15 | w=0.84 l=0.15 | as XMI3P |
+| XMDOWN | w=1 l=0.15 | w=3 l=0.15 | more load on pgate against the kick from clkf |
+| XMTOP | w=0.42 l=0.15 | w=1 l=0.15 | lifts the gate before the fall of pgate can pull it below vss |
+
+clkb now lags pgate by 1.26 ns (turn-on) and 1.50 ns (turn-off) at ff_hot, and by 1.92 and 2.53 ns at ss_cold, measured in hand-run copies of the deck. The hold node meets the column under the unboosted gate before the plate is released, so the boost adds to a difference of about 0.2 V instead of 0.6 V. At turn-off the gate has longer to fall to the input before the plate is grounded.
+
+The extra junctions on the gate node lower the boost from 1.71 to 1.64 V at ff_hot on a low column. At the top of the column at ff_hot the gate node also leaks, and the boost falls from 1.55 to 1.34 V over the 1 us of tracking (from 1.65 to 1.51 V with the first-cut sizes). Tracking stays within 0.0002 mV everywhere.
+
+We also tried a slower gate rise (XMTOP at l = 0.5 um) with the first-cut clock buffer. It made the overstress worse, 2.23 V for 1.08 ns at ff_hot, because the gate was still rising when the plate was released. A smaller boost capacitor was not needed.
+
+## Results
+
+Each row is one `signoff sim signoff/gritta.toml bootswitch --corner C --at vdd=V --at temp=T`, before on commit 592dbb1 and after on commit 5fbe698. The first three rows are the corners themselves, and the rest are the crossings of the rows bootswitch_stress_crossings. After the change no device spends any time above 1.95 V in any run, tracking stays within 0.0002 mV and leakage within 1.62 pA.
+
+| Corner | Supply | Temperature | Dark level | Before | Time above 1.95 V before | After | Sampling device after |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 27 C | 0.816 V | 1.969 V | 0.11 ns | 1.836 V | 1.733 V |
+| ss_cold | 1.71 V | -20 C | 0.516 V | 1.815 V | 0.00 ns | 1.760 V | 1.691 V |
+| ff_hot | 1.89 V | 85 C | 1.070 V | 2.197 V | 0.37 ns | 1.916 V | 1.815 V |
+| tt | 1.71 V | -20 C | 0.637 V | 1.786 V | 0.00 ns | 1.753 V | 1.651 V |
+| tt | 1.71 V | 85 C | 0.762 V | 1.861 V | 0.00 ns | 1.743 V | 1.681 V |
+| tt | 1.89 V | -20 C | 0.797 V | 2.016 V | 0.18 ns | 1.929 V | 1.826 V |
+| tt | 1.89 V | 85 C | 0.925 V | 2.116 V | 0.37 ns | 1.923 V | 1.858 V |
+| ss_cold | 1.71 V | 85 C | 0.629 V | 1.793 V | 0.00 ns | 1.748 V | 1.694 V |
+| ss_cold | 1.89 V | -20 C | 0.672 V | 1.968 V | 0.32 ns | 1.931 V | 1.861 V |
+| ss_cold | 1.89 V | 85 C | 0.789 V | 2.039 V | 0.76 ns | 1.928 V | 1.866 V |
+| ff_hot | 1.71 V | -20 C | 0.768 V | 1.829 V | 0.00 ns | 1.745 V | 1.622 V |
+| ff_hot | 1.71 V | 85 C | 0.901 V | 1.934 V | 0.00 ns | 1.739 V | 1.656 V |
+| ff_hot | 1.89 V | -20 C | 0.932 V | 2.080 V | 0.25 ns | 1.917 V | 1.782 V |
+
+The worst pair at 1.89 V is now a clock-edge kick of about 40 mV on pgate or clkf. The sampling gate against the hold node stays at or below 1.87 V.
+
+A hand-run copy of the deck with C1 at 0 V, as on the first row after power-up, and the column at the dark level gave 1.925 V at ff_hot and 1.933 V at ss, -20 C and 1.89 V, with no time above 1.95 V.
+
+The benches that use the bootswitch gave these results at one corner each, every command being `signoff sim signoff/gritta.toml` followed by the one shown, on commit 1bda725 (the sizes of 5fbe698). The settle testbench holds C1 and C2 without a bootswitch, so its figure cannot move. The DC-level error moved because the trim search ended one code lower, and its spread over the swings is 0.51 mV against 0.54 mV before.
+
+| Bench and row | Command | Result | Earlier figure |
+|---|---|---|---|
+| droop, hold_droop | `droop --corner ff_hot --at vdd=1.89 --at temp=85` | 0.1457 mV | 0.1457 mV, CI run at da75c46 |
+| settle, buffer_settling | `settle --corner ss_cold --at vdd=1.71 --at temp=-20` | 0.1037 mV | 0.1037 mV, CI run at da75c46 |
+| dclevel, dc_level_error | `dclevel --corner ff_hot --at vdd=1.89 --at temp=85` | -0.329 mV, code 17 | 0.743 mV, code 18, first-cut sizes (592dbb1) with `--samples 0` |
+| dclevel, dc_level_error_mismatch | the same run, 20 samples | 0.922 mV worst | |
+| sharing, sharing_input_capacitance | `sharing --corner tt --at vdd=1.8 --at temp=27` | 3.867 fF | |
+| noise, noise_swing and noise_dc | `noise --corner tt --at vdd=1.8 --at temp=27` | 230.27 and 139.13 uV | 230.18 and 139.08 uV, CI run at da75c46 |
+| gain, swing_gain_mismatch | `gain --corner tt` | 5.91e-05 | 6.97e-05, CI run at da75c46 |
+| readout, readout_corners | `readout --corner ff_hot --at vdd=1.89 --at temp=85` | 0.2929 mV | 0.2889 mV, CI run at da75c46 |
+| readout, steady_start_move | the same run | 0.0245 mV | |
