@@ -50,6 +50,16 @@ Each row is one `signoff sim signoff/gritta.toml bootswitch --corner C --at vdd=
 
 The worst pair at 1.89 V is now a clock-edge kick of about 40 mV on pgate or clkf. The sampling gate against the hold node stays at or below 1.87 V.
 
+The testbench drives clk with 1 ns edges through 1 kOhm. Faster edges kick the clock buffer harder, so the margin at 1.89 V depends on the edge that the sequencer gives. Hand-run copies of the deck at ss, -20 C and 1.89 V gave these results:
+
+| Clock edge | First-cut sizes | New sizes |
+|---|---|---|
+| 1 ns through 1 kOhm | 1.968 V | 1.931 V |
+| 0.2 ns through 1 kOhm | 1.989 V | 1.946 V |
+| 0.1 ns through 100 Ohm | | 1.984 V, 0.62 ns above 1.95 V |
+
+With the fastest edge clk kicks clkn, and clkn kicks clkf, by 70 to 90 mV past the rails, because each of the first two inverters drives a load no larger than its own. The edge of s1 and s2 at the bootswitch in the whole column has not been measured.
+
 A hand-run copy of the deck with C1 at 0 V, as on the first row after power-up, and the column at the dark level gave 1.925 V at ff_hot and 1.933 V at ss, -20 C and 1.89 V, with no time above 1.95 V.
 
 The benches that use the bootswitch gave these results at one corner each, every command being `signoff sim signoff/gritta.toml` followed by the one shown, on commit 1bda725 (the sizes of 5fbe698). The settle testbench holds C1 and C2 without a bootswitch, so its figure cannot move. The DC-level error moved because the trim search ended one code lower, and its spread over the swings is 0.51 mV against 0.54 mV before.
