@@ -59,7 +59,7 @@ The testbench drives clk with 1 ns edges through 1 kOhm. Faster edges kick the c
 | 0.07 ns through 1 kOhm | | 1.994 V, 0.60 ns above 1.95 V |
 | 0.1 ns through 100 Ohm | | 1.984 V, 0.62 ns above 1.95 V |
 
-The sequencer's flops give faster edges than the testbench. In the readout run at ff_hot above, s1 and s2 rise in 72 to 74 ps and fall in 35 to 47 ps (10 to 90%), and reach 1.943 and 1.949 V. With a 70 ps edge the same copies give 1.959 V at ff_hot and 1.969 V at tt, -20 C and 1.89 V. clk kicks clkn, and clkn kicks clkf, 70 to 90 mV past the rails, because the overlap current of each fast edge flows through the on-resistance that holds the next node. Wider or longer clock-buffer inverters, tried in the same copies, moved the kick from one node to the next and left the worst pair between 1.965 and 2.03 V, so these runs do not close the case.
+The sequencer's flops give faster edges than the testbench. In the readout run at ff_hot above, s1 and s2 rise in 72 to 74 ps and fall in 35 to 47 ps (10 to 90%), and reach 1.943 and 1.949 V. With a 70 ps edge the same copies give 1.959 V at ff_hot and 1.969 V at tt, -20 C and 1.89 V. clk kicks clkn, and clkn kicks clkf, 70 to 90 mV past the rails, because the overlap current of each fast edge flows through the on-resistance that holds the next node. Wider or longer clock-buffer inverters, tried in the same copies, moved the kick from one node to the next and left the worst of the three runs at 1.975 V or more, so these runs do not close the case.
 
 A hand-run copy of the deck with C1 at 0 V, as on the first row after power-up, and the column at the dark level gave 1.925 V at ff_hot and 1.933 V at ss, -20 C and 1.89 V, with no time above 1.95 V.
 
