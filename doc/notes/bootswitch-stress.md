@@ -7,7 +7,7 @@ With the first-cut sizes the new testbench printed max_terminal_v = 2.197 V at f
 ## Cause
 
 - The plate clock clkb lagged pgate by only 0.37 ns at ff_hot. The gate rose to 1.85 V within 0.1 ns while the bottom plate was still grounded, and the hold node had moved only 0.12 V toward the column when the plate was released. The full boost (1.65 V) then landed on a gate whose hold node was still about 0.6 V below the column, and the gate sat 2.20 V above the hold node until the two 1 pF nodes met.
-- At 1.89 V only 60 mV is left above the supply, and the fast internal edges used it up. The rise of clkf kicked pgate above vdd through the overlap of XMPGP and XMPGN, and the fall of pgate kicked the gate node below vss before XMTOP conducted at ss and -20 C. Both put 1.96 to 1.97 V across XMPGN, XMCHG and XMTOP.
+- At 1.89 V only 60 mV lies between the supply and 1.95 V, and the fast internal edges used it up. The rise of clkf kicked pgate above vdd through the overlap of XMPGP and XMPGN, and the fall of pgate kicked the gate node below vss before XMTOP conducted at ss and -20 C. Both put 1.96 to 1.97 V across XMPGN, XMCHG and XMTOP.
 
 ## Fix
 
