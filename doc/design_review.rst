@@ -114,8 +114,8 @@ Found in simulation
    * - S2
      - major
      - ff_hot, a sample switch closing across a large step, which rows of an image reach (C1 at 0.15 V, the column at 0.94 V). The sampling gate sits up to 2.20 V above the hold node for about 0.4 ns, above the 1.95 V of the plan's terminal budget.
-     - Not fixed. The bootswitch's boost was set for the 0.3 V steps of its bench (doc/notes/sampling-bootswitch-overstress.md).
-     - bootswitch_stress covers 0.3 V steps only (1.93 V at ff_hot). Open (signoff/pending).
+     - The bootswitch bench now closes across the whole range, and the plate clock lags the gate by 1.3 to 2.5 ns (LR2 below, doc/notes/bootswitch-stress.md).
+     - bootswitch_stress at most 1.931 V over the corners and crossings with the bench's 1 ns clock. Open for the sequencer's faster edges (signoff/pending, bootswitch_fast_clock_stress).
    * - S3
      - major
      - ff at 85 C and 1.71 V with the poly resistors and MIM high (ff_hot_rchigh). The follower's lowest input is 0.17 V against 0.15 V, because the cascode shift is a MOS current times a poly resistor and grows 25% with the resistor.
@@ -149,8 +149,8 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
    * - LR2
      - major
      - A bootswitch closing across 0.94 V at ff_hot puts its gate 2.20 V above the hold node for about 0.4 ns. The stress row steps 0.3 V only.
-     - Not fixed. The boost is set by the boot capacitor for the 0.3 V steps of a row, and a smaller boost costs tracking at the top of the range.
-     - bootswitch_stress and its crossings still step 0.3 V. Open (signoff/pending, bootswitch_large_step_stress).
+     - The bootswitch bench closes across the whole column range in both directions. A plate-clock lag of 1.3 to 2.5 ns lets the hold node reach the column before the boost, and a wider XMDOWN, XMTOP and XMI3 absorb the clock-edge kicks at 1.89 V (doc/notes/bootswitch-stress.md). The layout follows the new sizes.
+     - bootswitch_stress and bootswitch_stress_crossings at most 1.931 V with no time above 1.95 V (`signoff sim`, commit 5fbe698). Fixed for the bench's 1 ns clock. With a 70 ps clock edge, as the sequencer gives, a hand-run copy reaches 1.994 V at ss, -20 C, 1.89 V. Open (signoff/pending, bootswitch_fast_clock_stress).
    * - LR3
      - major
      - Six decks took the dark level from a table keyed by supply, 0.4 V wrong at the crossings.

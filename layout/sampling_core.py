@@ -119,9 +119,10 @@ class Device:
         library.add(self.cell)
         metal = sorted((p.bounding_box() for p in self.cell.polygons
                         if (p.layer, p.datatype) == LAYER["met1"]), key=lambda b: b[0][0])
-        self.gate = max(metal, key=lambda b: b[1][1])
-        strips = [b for b in metal if b is not self.gate]
-        self.source, self.drain = strips[0], strips[-1]
+        top = max(b[1][1] for b in metal)
+        pads = [b for b in metal if abs(b[1][1] - top) < 1e-6]
+        self.gate = ((pads[0][0][0], pads[0][0][1]), (pads[-1][1][0], top))
+        self.strips = [b for b in metal if b not in pads]
         taps = [p.bounding_box() for p in self.cell.polygons
                 if (p.layer, p.datatype) == LAYER["tap"]]
         sides = [b for b in taps if b[1][0] - b[0][0] < b[1][1] - b[0][1]]
@@ -138,7 +139,8 @@ def draw_row(cell, devices, placed, upper, lower, links, extra):
     """Places one row of transistors with a gate channel above and a source/drain channel below.
 
     placed: (device, x, left strip, gate, right strip, bulk), and where the right strip's
-    stub steps aside, how far from the device's centre; upper and lower give each
+    stub steps aside, how far from the device's centre. Strips of a device with several
+    fingers take the left and right nets in turn. upper and lower give each
     net its track; links are (net, x) met1 jumpers between a net's two tracks; extra
     are (channel, net, x) points that a track must also reach, where it leaves the row.
     """
@@ -156,19 +158,23 @@ def draw_row(cell, devices, placed, upper, lower, links, extra):
         device = devices[name]
         cell.add(gdstk.Reference(device.cell, (x, 0)))
         (gx0, gy0), (gx1, gy1) = device.gate
+        rect(cell, "met1", x + gx0, gy0, x + gx1, gy1)
         stub("upper", gate, x + (gx0 + gx1) / 2, gy0)
-        (sx0, sy0), (sx1, sy1) = device.source
-        stub("lower", source, x + (sx0 + sx1) / 2, sy1)
-        (dx0, dy0), (dx1, dy1) = device.drain
+        for (sx0, sy0), (sx1, sy1) in device.strips[:-1:2]:
+            stub("lower", source, x + (sx0 + sx1) / 2, sy1)
+        for (sx0, sy0), (sx1, sy1) in device.strips[1:-1:2]:
+            stub("lower", drain, x + (sx0 + sx1) / 2, sy1)
+        last = source if len(device.strips) % 2 else drain
+        (dx0, dy0), (dx1, dy1) = device.strips[-1]
         strip_x = x + (dx0 + dx1) / 2
         if aside:
             rect(cell, "met1", strip_x - STUB_WIDTH / 2, JOG_Y - STUB_WIDTH / 2,
                  strip_x + STUB_WIDTH / 2, dy1)
             rect(cell, "met1", strip_x - STUB_WIDTH / 2, JOG_Y - STUB_WIDTH / 2,
                  x + aside[0] + STUB_WIDTH / 2, JOG_Y + STUB_WIDTH / 2)
-            stub("lower", drain, x + aside[0], JOG_Y + STUB_WIDTH / 2)
+            stub("lower", last, x + aside[0], JOG_Y + STUB_WIDTH / 2)
         else:
-            stub("lower", drain, strip_x, dy1)
+            stub("lower", last, strip_x, dy1)
         ring = x + device.ring_x
         square(cell, "mcon", ring, 0, 0.17)
         stub("lower", bulk, ring, 0.2)
@@ -198,22 +204,22 @@ BOOTSWITCH = [
     ("pfet_0p84", 3.0, "vdd", "clk", "clkn", "vdd"),          # XMI1P
     ("nfet_0p42", 6.0, "vss", "clkn", "clkf", "vss"),         # XMI2N
     ("pfet_0p84", 9.0, "vdd", "clkn", "clkf", "vdd"),         # XMI2P
-    ("nfet_0p42", 12.0, "vss", "clkf", "delay1", "vss"),      # XMI3N
-    ("pfet_0p84", 15.0, "vdd", "clkf", "delay1", "vdd"),      # XMI3P
-    ("nfet_2_l2", 18.9, "vss", "delay1", "vss", "vss"),       # XMD1
-    ("nfet_0p42", 22.8, "vss", "delay1", "delay2", "vss"),    # XMI4N
-    ("pfet_0p84", 25.8, "vdd", "delay1", "delay2", "vdd"),    # XMI4P
-    ("nfet_2_l2", 29.7, "vss", "delay2", "vss", "vss"),       # XMD2
-    ("nfet_0p42", 33.6, "vss", "delay2", "clkb", "vss"),      # XMI5N
-    ("pfet_0p84", 36.6, "vdd", "delay2", "clkb", "vdd"),      # XMI5P
-    ("pfet_0p42", 40.1, "vdd", "clkf", "pgate", "vdd"),       # XMPGP
-    ("nfet_0p42", 43.1, "bottom", "clkf", "pgate", "vss"),    # XMPGN
-    ("nfet_1", 46.1, "vss", "clkb", "bottom", "vss"),         # XMBOT
-    ("nfet_0p42", 50.8, "bottom", "gate", "in", "bottom"),    # XMIN
-    ("nfet_lvt_1", 53.8, "bottom", "pgate", "gate", "bottom"),  # XMDOWN
-    ("nfet_1", 58.7, "out", "gate", "in", "vss"),             # XMS
-    ("pfet_0p42", 62.3, "gate", "pgate", "top", "top"),       # XMTOP
-    ("pfet_1", 65.9, "top", "gate", "vdd", "top"),            # XMCHG
+    ("nfet_0p84", 12.0, "vss", "clkf", "delay1", "vss"),      # XMI3N
+    ("pfet_1p68", 15.0, "vdd", "clkf", "delay1", "vdd"),      # XMI3P
+    ("nfet_8_l4", 22.2, "vss", "delay1", "vss", "vss"),       # XMD1, two fingers
+    ("nfet_0p42", 29.3, "vss", "delay1", "delay2", "vss"),    # XMI4N
+    ("pfet_0p84", 32.3, "vdd", "delay1", "delay2", "vdd"),    # XMI4P
+    ("nfet_4_l4", 37.3, "vss", "delay2", "vss", "vss"),       # XMD2
+    ("nfet_0p42", 42.3, "vss", "delay2", "clkb", "vss"),      # XMI5N
+    ("pfet_0p84", 45.3, "vdd", "delay2", "clkb", "vdd"),      # XMI5P
+    ("pfet_0p42", 48.8, "vdd", "clkf", "pgate", "vdd"),       # XMPGP
+    ("nfet_0p42", 51.8, "bottom", "clkf", "pgate", "vss"),    # XMPGN
+    ("nfet_1", 54.8, "vss", "clkb", "bottom", "vss"),         # XMBOT
+    ("nfet_0p42", 59.5, "bottom", "gate", "in", "bottom"),    # XMIN
+    ("nfet_lvt_3", 62.5, "bottom", "pgate", "gate", "bottom"),  # XMDOWN
+    ("nfet_1", 67.4, "out", "gate", "in", "vss"),             # XMS
+    ("pfet_1", 70.9, "gate", "pgate", "top", "top"),          # XMTOP
+    ("pfet_1", 74.4, "top", "gate", "vdd", "top"),            # XMCHG
 ]
 BOOTSWITCH_UPPER = {"clk": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
                     "clkb": 5, "pgate": 6, "gate": 7}
@@ -221,10 +227,10 @@ BOOTSWITCH_UPPER = {"clk": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
 BOOTSWITCH_LOWER = {"vdd": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4, "clkb": 5,
                     "pgate": 6, "gate": 7, "bottom": 8, "top": 9, "in": 10, "out": 11,
                     "vss": 12}
-BOOTSWITCH_LINKS = [("clkn", 4.5), ("clkf", 10.5), ("delay1", 16.2), ("delay2", 27.0),
-                    ("clkb", 38.3), ("pgate", 44.3), ("gate", 57.4)]
-POCKET = (48.1, -2.97, 56.5, 2.97)    # deep n-well around XMIN and XMDOWN
-BOOST_X = 69.9                        # centre of the 4 um boot capacitor
+BOOTSWITCH_LINKS = [("clkn", 4.5), ("clkf", 10.5), ("delay1", 16.3), ("delay2", 33.5),
+                    ("clkb", 46.8), ("pgate", 53.0), ("gate", 65.8)]
+POCKET = (56.8, -4.0, 65.2, 4.0)    # deep n-well around XMIN and XMDOWN
+BOOST_X = 78.4                        # centre of the 4 um boot capacitor
 
 # SHARE SWITCH
 SHARE_SWITCH = [
@@ -252,10 +258,10 @@ SHARE_LINKS = [("clkn", 4.5), ("gate", 10.5), ("gateb", 16.5)]
 ROW_Y = 19.0          # bootswitch rows above and below the axis
 SHARE_Y = 3.6
 VDD_X, COL_X = -6.0, -4.0
-VSS_X = 74.0          # vss spine, 1.34 um or more from the boot capacitor
-HELD_X = 76.5        # h1 and h2 down to the held-node tracks
+VSS_X = 82.5          # vss spine, 1.34 um or more from the boot capacitor
+HELD_X = 85.0        # h1 and h2 down to the held-node tracks
 BALANCE_Y = 5.0      # XCBAL under the h1 line, 1.34 um or more from other met3
-ARRAY_X = 81.0
+ARRAY_X = 89.5
 
 
 def draw_pocket(cell):
@@ -427,8 +433,7 @@ def draw_array(cell, x, y):
 def build():
     library = gdstk.Library("sampling_core")
     devices = {name: Device(library, name) for name in
-               ("nfet_0p42", "nfet_0p84", "nfet_1", "nfet_2_l2", "nfet_lvt_1",
-                "pfet_0p42", "pfet_0p84", "pfet_1")}
+               sorted({placed[0] for placed in BOOTSWITCH + SHARE_SWITCH})}
     switch = bootswitch_row(library, devices)
     sharing = share_row(library, devices)
     top = library.new_cell("sampling_core")

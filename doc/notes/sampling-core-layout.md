@@ -15,9 +15,9 @@ From `signoff run signoff/core.toml` on the tree of this note's commit (the core
 |---|---|
 | DRC (KLayout and Magic) | no errors |
 | LVS | match |
-| Area (bounding box) | 9792 um2 |
+| Area (bounding box) | 10292 um2 |
 | core_hold_droop at ff_hot, extracted | 0.107 mV (0.081 mV on the schematic) |
-| h1, h2 to vss, wiring | 109.7 fF, 110.2 fF |
+| h1, h2 to vss, wiring | 111.2 fF, 111.7 fF |
 | h1 to h2 (C12) | 0.54 fF |
 | col to h1, col to h2 | 1.115 fF each |
 
