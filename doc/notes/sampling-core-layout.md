@@ -9,7 +9,7 @@ layout/sampling_core.py draws the core with gdstk, and `make layout` writes buil
 
 ## Figures
 
-From `signoff run signoff/core.toml` on the tree of this note's commit (the core alone):
+From `signoff run signoff/core.toml` (SIGNOFF PASS) and the netlist that its extraction writes, at commit 1263f93 (the core alone):
 
 | Item | Figure |
 |---|---|
