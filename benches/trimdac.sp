@@ -1,10 +1,11 @@
 * Gritta buffer trim DAC: follower offset at every code from 0 to 31, mid input
+.include benches/reference.spice
 
 .param code = 0
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 Xbias ibias ib_load ib vdd 0 bias
 Rload ib_load 0 200k $ stands in for the column load diode

@@ -15,6 +15,7 @@ XMT5 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58
 XMT6 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit, 14 uA in all
 XMRT replica_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA replica tail
 XMRV replica_high bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA through the spacing resistor
+XMRS sink_diode bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the sink diode
 XMNB nbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the NMOS bias diode
 XMND nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.05 uA/um, the density of the first-stage load
 
@@ -48,7 +49,7 @@ XCB tail cascode sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF across the shift, s
 * during a large step, and the first stage stalled until the drain had climbed 1.2 V back.
 XMB1 stage1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XMRL, 4.4 uA at gm/ID 7; L 8 for about 1% current matching; VDS 0.34 V against VDSAT 0.28 V at ff_hot
 XMB2 mirror sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMB1
-XRG replica_low sink_gate vss sky130_fd_pr__res_high_po_0p35 l=107 $ about 100 kOhm
+XRG sink_diode sink_gate vss sky130_fd_pr__res_high_po_0p35 l=107 $ about 100 kOhm
 XCG sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, corner near 1.3 MHz
 
 * FIRST-STAGE LOAD
@@ -84,7 +85,8 @@ XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt 
 * Estimate of the replica n-well junction (about 450 um2 and 90 um of edge).
 Cwell_replica replica_tail vss 0.07p
 XRS replica_high replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.3 $ about 18.9 kOhm; sets the step, centred between ss_cold and ff_hot
-XMRL replica_low replica_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts the replica gates near 0.8 V; also the gate bias of the bleed sinks
+XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.52 V at tt, mid input
+XMRL sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate bias of the bleed sinks, twice their density
 
 * LSB CURRENT
 XMSA0 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit, 0.3 uA; L 8 for matching
