@@ -80,31 +80,51 @@ XCC zero out sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF, GBW near 2 MHz for a
 * TRIM REPLICA
 * The replica pair runs at the inversion level of XM1 and XM2, and its gates are held 37 mV apart, so its
 * current difference follows gm of the input pair over temperature.
-XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58 $ W/L per uA of XM1; L 8 brings sigma near 1.2 mV, 3% of the spacing
-XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58 $ matched to XMRA
-* Estimate of the replica n-well junction (about 450 um2 and 90 um of edge).
-Cwell_replica replica_tail vss 0.07p
-XRS replica_high replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.3 $ about 18.9 kOhm; sets the step, centred between ss_cold and ff_hot
+XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ W/L per uA of XM1; 624 um2 brings sigma near 0.6 mV, 1.5% of the spacing
+XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMRA
+* Estimate of the replica n-well junction (about 1600 um2 and 170 um of edge).
+Cwell_replica replica_tail vss 0.24p
+* The spacing is the reference current times XRS, so it follows the ratio of XRS to the reference
+* resistor of the chip's bias generator, which is the same high_po kind.
+XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit, about 20.6 kOhm; two in series, two strings in parallel, for 0.5% matching
+XRSB spacing_a replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit
+XRSC replica_high spacing_b vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit
+XRSD spacing_b replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit; 41 mV at 2 uA, centres the step near 0.8 mV
 XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.52 V at tt, mid input
 XMRL sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate bias of the bleed sinks, twice their density
 
 * LSB CURRENT
-XMSA0 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit, 0.3 uA; L 8 for matching
-XMSA1 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSA2 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSA3 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB0 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB1 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB2 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB3 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMCA unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the A current out of unit
-XMCB copy_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the B current
-XMPC copy_b copy_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 turn of the B copy
-XMPD unit copy_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns the B copy into unit, so the diodes below carry A - B
-XMU0 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, about 26 nA at tt; L 20 keeps each unit near 2% sigma
+* B is mirrored once onto sense_a and only A - B leaves through the difference diode, so a mirror
+* error counts against B alone. The difference diode runs at the density of the B diode, so sense_a
+* and sense_b sit at the same voltage and the B copy sees the VDS of its diode.
+XMSB0 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit, 0.2 uA; W/L 1/10 and 40 um2 for about 0.8% current matching
+XMSB1 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSB2 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSB3 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSA0 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit, matched to XMSB0; draws B out of sense_a
+XMSA1 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMSA2 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMSA3 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMDF0 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ difference diode unit, about 0.21 uA, the density of the B diode
+XMDF1 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ difference diode unit
+XMK0 unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of A - B out of unit
+XMK1 unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XMU0 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, (A - B)/16 or about 26 nA at tt; L 20 keeps each unit near 2% sigma
 XMU1 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMU2 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMU3 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU4 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU5 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU6 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU7 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU8 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU9 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU10 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU11 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU12 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU13 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU14 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU15 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, sixteen in all
 
 * TRIM DAC
 XMD0 bus0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, one unit
