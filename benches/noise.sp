@@ -2,6 +2,7 @@
 .include spice/sampling_core.spice
 .include spice/column_analog.spice
 .include benches/pixel3t.spice
+.include benches/reference.spice
 
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
@@ -10,7 +11,7 @@ Voff off 0 0
 * TRACK: pixel follower and load into C1 through s1
 Vpd pd 0 {vdd-0.4} AC 1
 Xpixel col1 on pd vdd 0 pixel_readout
-Iref1 vdd ibias1 1u
+Xref1 ibias1 vdd 0 reference
 Rref1 vdd ibias1 100Meg
 Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_analog
 Cline1 col1 0 1p
@@ -20,7 +21,7 @@ Cnext1 out1 0 2p
 * The held node is set by a noiseless resistor, so the switch's kT/C on C1 is
 * counted once, in the track deck. The sampling gate sits at vss here, as in hold.
 Vcol2 col2 0 {vdd-1.0} AC 1
-Iref2 vdd ibias2 1u
+Xref2 ibias2 vdd 0 reference
 Rref2 vdd ibias2 100Meg
 Xread col2 out2 ibias2 off off off on off off off off off off on vdd 0 column_analog
 Vheld2 held2 0 {vdd-1.0}
@@ -30,7 +31,7 @@ Cnext2 out2 0 2p
 * SHARED READ: C2 through the selector with the share switch closed, s1 and s2 open
 * Both held nodes float on the share switch, so its noise counts across C1 and C2 in series.
 Vcol3 col3 0 {vdd-1.0} AC 1
-Iref3 vdd ibias3 1u
+Xref3 ibias3 vdd 0 reference
 Rref3 vdd ibias3 100Meg
 Xshare col3 out3 ibias3 off off on off on off off off off off on vdd 0 column_analog
 Vheld3 held3 0 {vdd-1.0}

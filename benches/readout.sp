@@ -6,6 +6,7 @@
 .include benches/photodiode.spice
 .include benches/pixel3t.spice
 .include benches/phases.spice
+.include benches/reference.spice
 
 * RUN SETTINGS
 * rows=0 stops the clock for the steady-state search
@@ -14,7 +15,7 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 
 * CLOCK, RUNNING ONLY AROUND EACH ROW
@@ -56,7 +57,7 @@ Viph iph 0 PWL(0.000u 0 24.100u 0 24.110u 0.005 45.200u 0.005 45.210u 0.02181 66
 * follower's source tied to the photodiode by the load.
 Vrep vrep 0 {vdd}
 Xrep_bias rep_ibias rep_ib_load rep_ib_buf vrep 0 bias
-Irep_ref vrep rep_ibias 1u
+Xrep_ref rep_ibias vrep 0 reference
 Vrep_buf vrep rep_ib_buf 0
 Xrep_load rep_col rep_load_en rep_ib_load vrep 0 col_load
 Xrep_phase rep_s1 rep_s2 rep_share rep_rd1 rep_rd2 rep_sel rep_rst rep_load_en vrep 0 phases t0=-0.5u

@@ -30,10 +30,11 @@ def deck(header, netlist, source, code=16, iph_pa=0.0, pd_start=None, levels_v=(
         os.path.join(ROOT, "spice", "sampling_core.spice"),
         os.path.join(ROOT, "spice", "column_analog.spice"),
         os.path.join(ROOT, "benches", "phases.spice"),
+        os.path.join(ROOT, "benches", "reference.spice"),
     )]
     lines += [
         "Vdd vdd 0 {vdd}",
-        "Iref vdd ibias 1u",
+        "Xref ibias vdd 0 reference",
         "Rref vdd ibias 100Meg",
         "Xcol col out ibias s1 s2 share rd1 rd2 load_en trim0 trim1 trim2 trim3 trim4 vdd 0 column_analog",
         f"Xphase s1 s2 share rd1 rd2 pix_sel pix_rst load_en vdd 0 phases t0={FIRST_ROW}",
