@@ -14,7 +14,7 @@ XMT4 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58
 XMT5 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit
 XMT6 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit, 14 uA in all
 XMRT replica_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA replica tail
-XMRV replica_high bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA through the spacing resistor
+XMRV replica_high bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA through the spacing resistors
 XMRS sink_diode bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the sink diode
 XMNB nbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the NMOS bias diode
 XMND nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.05 uA/um, the density of the first-stage load
@@ -78,19 +78,19 @@ XRZ stage1 zero vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, near 1/gm
 XCC zero out sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF, GBW near 2 MHz for a narrow noise band; slew 13 uA / 5.6 pF = 2.3 V/us
 
 * TRIM REPLICA
-* The replica pair runs at the inversion level of XM1 and XM2, and its gates are held 37 mV apart, so its
+* The replica pair runs at the inversion level of XM1 and XM2, and its gates are held 43 mV apart, so its
 * current difference follows gm of the input pair over temperature.
-XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ W/L per uA of XM1; 624 um2 brings sigma near 0.6 mV, 1.5% of the spacing
+XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ W/L per uA of XM1; 624 um2 brings sigma near 0.6 mV, 1.4% of the spacing
 XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMRA
 * Estimate of the replica n-well junction (about 1600 um2 and 170 um of edge).
 Cwell_replica replica_tail vss 0.24p
-* The spacing is the reference current times XRS, so it follows the ratio of XRS to the reference
-* resistor of the chip's bias generator, which is the same high_po kind.
-XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit, about 20.6 kOhm; two in series, two strings in parallel, for 0.5% matching
-XRSB spacing_a replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit
-XRSC replica_high spacing_b vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit
-XRSD spacing_b replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.7 $ spacing unit; 41 mV at 2 uA, centres the step near 0.8 mV
-XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.52 V at tt, mid input
+* The spacing is the reference current times XRSA to XRSD, so it follows their ratio to the resistor
+* of the chip's bias generator, which is the same high_po kind, and not their absolute value.
+XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit, about 21.2 kOhm; two in series, two strings in parallel, for 0.5% matching
+XRSB spacing_a replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
+XRSC replica_high spacing_b vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
+XRSD spacing_b replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit; 43 mV at 2 uA centres the step near 0.82 mV, between ss_cold and ff_hot
+XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.5 V at tt, mid input, so XMRT keeps 0.3 V at ss_cold and 1.71 V
 XMRL sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate bias of the bleed sinks, twice their density
 
 * LSB CURRENT
