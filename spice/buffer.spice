@@ -90,7 +90,7 @@ XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing 
 XRSB spacing_a replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
 XRSC replica_high spacing_b vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
 XRSD spacing_b replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit; 43 mV at 2 uA centres the step near 0.82 mV, between ss_cold and ff_hot
-XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.5 V at tt, mid input, so XMRT keeps 0.3 V at ss_cold and 1.71 V
+XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.5 V at tt, mid input, so XMRT keeps at least 0.37 V at ss, -20 C and 1.71 V
 XMRL sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate bias of the bleed sinks, twice their density
 
 * LSB CURRENT
