@@ -30,15 +30,15 @@ Cwell tail vss 0.1p
 * and the pair keeps a constant VSD. With VSG also steady, the gate charge of the pair no longer moves with the
 * input. Near the bottom of the range the shift collapses and the cascodes drop into triode. XCB then holds
 * about 0.1 V less than the shift, and the network takes about 1 us to restore it after the input leaves the bottom.
-XMC1 stage1 cascode drain1 drain1 sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ own well tied to its source, no body effect; L 2 so its DIBL does not move drain1; W 120 keeps 0.055 uA/um at the full 6.6 uA, for the 0.15 V bottom at ff_hot
-XMC2 mirror cascode drain2 drain2 sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMC1
+XMC1 stage1 cascode drain1 drain1 sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ own well tied to its source, no body effect; L 2 so its DIBL does not move drain1; W 180 keeps 0.037 uA/um at the full 6.6 uA, for the 0.15 V bottom at ff_hot with the 10% more current of a low resistor
+XMC2 mirror cascode drain2 drain2 sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ matched to XMC1
 XRSH tail shift vss sky130_fd_pr__res_high_po_0p35 l=214 $ about 200 kOhm, 0.2 V at 1 uA; the pair VSD comes out 0.28 V at tt
-XMCD cascode cascode shift shift sky130_fd_pr__pfet_01v8_lvt w=6.2 l=2 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ replica of XMC1 at its current density, so its VSG cancels
+XMCD cascode cascode shift shift sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18 $ replica of XMC1 at its current density, so its VSG cancels
 XMSK cascode nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA bleed in weak inversion, saturated down to 0.1 V
-* Estimates of the three small n-wells (about 220, 220 and 50 um2 with their edges).
-Cwell_cascode1 drain1 vss 0.04p
-Cwell_cascode2 drain2 vss 0.04p
-Cwell_shift shift vss 0.01p
+* Estimates of the three small n-wells (about 330, 330 and 70 um2 with their edges).
+Cwell_cascode1 drain1 vss 0.06p
+Cwell_cascode2 drain2 vss 0.06p
+Cwell_shift shift vss 0.015p
 * Without XCB a falling input step left the cascode gate behind for about 0.3 us and cut the pair off.
 XCB tail cascode sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF across the shift, so the cascode gate follows a step at once
 
