@@ -38,7 +38,7 @@ Trim bench, 20 mismatch samples (`signoff sim signoff/gritta.toml trim --corner 
 | ss_cold | -0.386 to 0.360 mV | 1.46 mV | 20 of 20 | 0.805 mV | 23.15 mV |
 | ff_hot | -0.389 to 0.384 mV | 1.49 mV | 20 of 20 | 0.830 mV | 24.20 mV |
 
-The sample steps range from 0.747 to 0.867 mV over the three corners. The pretrim sigma is 1.2 mV to 1.5 mV over three seeds of the trimdac bench, with the old buffer and the new one alike, so it did not grow with these changes.
+The sample steps range from 0.747 to 0.867 mV over the three corners. The pretrim sigma is higher than the 1.12 mV of the CI run of commit da75c46, but within the spread of 20 fixed-seed samples. At tt with seeds 1, 2 and 3 (`--seed N`), the trim bench gives 1.48, 1.68 and 0.99 mV here, and 0.83, 1.36 and 1.11 mV with the first-cut buffer and bias block in the same bench. Without mismatch the pretrim offset is -0.748 mV here and -0.765 mV with the first cut.
 
 Trim DAC bench, commit 3b31f61:
 
@@ -62,3 +62,7 @@ The buffer benches were run at commit 3b31f61 with their committed decks, and wi
 | follower headroom, ff_hot | 0.330 V | 0.334 V |
 | sharing, ff_hot | 4.78 fF | 5.00 fF |
 | sharing crossings, ff_hot | 5.05 fF | 5.29 fF |
+
+With the 1/R reference, the readout at tt gives a worst tracking error of 0.206 mV and a column power of 81.5 uW (`signoff sim signoff/gritta.toml readout --corner tt`, commit 3b31f61), against 0.205 mV and 77.7 uW in the CI run of commit da75c46. The noise estimate at tt gives 228.8 uV on the swing and 138.3 uV on the DC level (`signoff sim signoff/gritta.toml noise --corner tt`, same commit), so the noise of the reference resistor does not show.
+
+The full-range steps of the settle bench, which stand as a pending item, move with the reference. At ss, 85 C and 1.89 V the committed deck gives 0.81 mV up and 1.72 mV down, and the copy with the 1/R reference 1.76 and 2.78 mV, because the resistor is high there and the buffer current is low.
