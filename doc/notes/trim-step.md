@@ -18,14 +18,14 @@ Three more faults showed once the resistor was taken out:
 
 ## Fix
 
-The bench reference now models a chip's bias generator: a 1.2 V bandgap voltage across a 1.2 MOhm high_po_0p35 resistor, copied into ibias (benches/reference.spice). It gives 1 uA at tt and 27 C and follows 1/R over corners and temperature. The spacing is then 1.2 V times the ratio of the spacing resistors to the reference resistor, which do not drift apart. The reference is used by the trimdac, trim, readout and noise benches. The other benches that feed ibias still use the ideal 1 uA.
+The bench reference now models a chip's bias generator, which forces a 1.2 V bandgap voltage across a 1.2 MOhm high_po_0p35 resistor and copies its current into ibias (benches/reference.spice). It gives 1 uA at tt and 27 C and follows 1/R over corners and temperature. The spacing is then 1.2 V times the ratio of the spacing resistors to the reference resistor, which do not drift apart. The reference is used by the trimdac, trim, readout and noise benches. The other benches that feed ibias still use the ideal 1 uA.
 
 In the buffer:
 
 - The replica gates hang from their own nfet_01v8_lvt diode near 0.5 V, and the bleed-sink diode is fed by its own 2 uA source. The replica tail keeps at least 0.37 V at ss, -20 C and 1.71 V.
-- B is mirrored once onto the A side, and A - B leaves through a difference diode at the density of the B diode, which a 1:1 copy takes out of the sixteen PMOS diode units. Every unit of this chain is W 2, L 20.
+- B is mirrored once onto the A side, and A - B leaves through a difference diode at the density of the B diode, which a 1:1 copy takes out of the sixteen PMOS diode units. Every NMOS unit of this chain is W 2, L 20.
 - The replica pair went to W 39, L 16 (four times the area), the spacing resistor became two strings of two l 20.3 units, and the NMOS units of the bias block went to W 8, L 8.
-- The step is centred near 0.82 mV, so the smallest span over 20 samples at ss_cold keeps about three sigma above 22.3 mV.
+- The step is centred near 0.82 mV, so the smallest span over 20 samples at ss_cold keeps more than three sigma above 22.3 mV.
 - The 1/R reference gives about 10% more current at ff_hot, which raised the follower bottom to 0.16 V. The cascodes were widened from W 120 to W 180 (XMCD to W 9.3) to hold 0.15 V.
 
 ## Results
@@ -49,7 +49,7 @@ Trim DAC bench, commit 3b31f61:
 | `signoff sim signoff/gritta.toml trimdac --corner tt,ss_cold,ff_hot` (12 crossings of supply and temperature) | 0.805 to 0.836 mV |
 | `signoff sim signoff/gritta.toml trimdac --corner tt --samples 20` | 0.797 to 0.856 mV, sigma 0.015 mV, span 24.70 to 26.55 mV |
 
-The same 20-sample run gave a step sigma of 0.062 mV and spans from 21.27 to 27.73 mV on the first cut.
+The same 20-sample run on the tree of commit ab82331, with the ideal reference, gave a step sigma of 0.062 mV and spans from 21.27 to 27.73 mV.
 
 The buffer benches were run at commit 3b31f61 with their committed decks, and with local copies that take the 1/R reference:
 
