@@ -66,3 +66,5 @@ The buffer benches were run at commit 3b31f61 with their committed decks, and wi
 With the 1/R reference, the readout at tt gives a worst tracking error of 0.206 mV and a column power of 81.5 uW (`signoff sim signoff/gritta.toml readout --corner tt`, commit 3b31f61), against 0.205 mV and 77.7 uW in the CI run of commit da75c46. The noise estimate at tt gives 228.8 uV on the swing and 138.3 uV on the DC level (`signoff sim signoff/gritta.toml noise --corner tt`, same commit), so the noise of the reference resistor does not show.
 
 The full-range steps of the settle bench, which stand as a pending item, move with the reference. At ss, 85 C and 1.89 V the committed deck gives 0.81 mV up and 1.72 mV down, and the copy with the 1/R reference 1.76 and 2.78 mV, because the resistor is high there and the buffer current is low.
+
+The dclevel bench trims through the same reference. It gives 0.408, 0.623 and 0.895 mV at tt, ss_cold and ff_hot (`signoff sim signoff/gritta.toml dclevel --corner C --samples 0`), and -0.432 to 0.729 mV over 20 samples at tt (`--corner tt --samples 20`), against 0.365 to 0.743 mV and -0.358 to 0.692 mV in the CI run of commit da75c46. At ff_hot the no-swing error, which is the post-trim residual, is 0.388 mV of the 0.895 mV. The bias block change leaves the pixel bench at ss_cold at 0.143 V and 0.232 V (pixel_swing_floor and pixel_v1_floor) and the swing gain mismatch at tt at 5.5e-05, both at commit 3b31f61.
