@@ -14,7 +14,8 @@ XMT4 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58
 XMT5 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit
 XMT6 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit, 14 uA in all
 XMRT replica_tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA replica tail
-XMRV replica_high bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA through the spacing resistor
+XMRV replica_high bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA through the spacing resistors
+XMRS sink_diode bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the sink diode
 XMNB nbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 uA into the NMOS bias diode
 XMND nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.05 uA/um, the density of the first-stage load
 
@@ -29,15 +30,15 @@ Cwell tail vss 0.1p
 * and the pair keeps a constant VSD. With VSG also steady, the gate charge of the pair no longer moves with the
 * input. Near the bottom of the range the shift collapses and the cascodes drop into triode. XCB then holds
 * about 0.1 V less than the shift, and the network takes about 1 us to restore it after the input leaves the bottom.
-XMC1 stage1 cascode drain1 drain1 sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ own well tied to its source, no body effect; L 2 so its DIBL does not move drain1; W 120 keeps 0.055 uA/um at the full 6.6 uA, for the 0.15 V bottom at ff_hot
-XMC2 mirror cascode drain2 drain2 sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMC1
+XMC1 stage1 cascode drain1 drain1 sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ own well tied to its source, no body effect; L 2 so its DIBL does not move drain1; W 180 keeps 0.037 uA/um at the full 6.6 uA, for the 0.15 V bottom at ff_hot with the 10% more current of a low resistor
+XMC2 mirror cascode drain2 drain2 sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ matched to XMC1
 XRSH tail shift vss sky130_fd_pr__res_high_po_0p35 l=214 $ about 200 kOhm, 0.2 V at 1 uA; the pair VSD comes out 0.28 V at tt
-XMCD cascode cascode shift shift sky130_fd_pr__pfet_01v8_lvt w=6.2 l=2 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ replica of XMC1 at its current density, so its VSG cancels
+XMCD cascode cascode shift shift sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18 $ replica of XMC1 at its current density, so its VSG cancels
 XMSK cascode nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA bleed in weak inversion, saturated down to 0.1 V
-* Estimates of the three small n-wells (about 220, 220 and 50 um2 with their edges).
-Cwell_cascode1 drain1 vss 0.04p
-Cwell_cascode2 drain2 vss 0.04p
-Cwell_shift shift vss 0.01p
+* Estimates of the three small n-wells (about 330, 330 and 70 um2 with their edges).
+Cwell_cascode1 drain1 vss 0.06p
+Cwell_cascode2 drain2 vss 0.06p
+Cwell_shift shift vss 0.015p
 * Without XCB a falling input step left the cascode gate behind for about 0.3 us and cut the pair off.
 XCB tail cascode sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF across the shift, so the cascode gate follows a step at once
 
@@ -48,7 +49,7 @@ XCB tail cascode sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF across the shift, s
 * during a large step, and the first stage stalled until the drain had climbed 1.2 V back.
 XMB1 stage1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XMRL, 4.4 uA at gm/ID 7; L 8 for about 1% current matching; VDS 0.34 V against VDSAT 0.28 V at ff_hot
 XMB2 mirror sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMB1
-XRG replica_low sink_gate vss sky130_fd_pr__res_high_po_0p35 l=107 $ about 100 kOhm
+XRG sink_diode sink_gate vss sky130_fd_pr__res_high_po_0p35 l=107 $ about 100 kOhm
 XCG sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, corner near 1.3 MHz
 
 * FIRST-STAGE LOAD
@@ -77,32 +78,53 @@ XRZ stage1 zero vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, near 1/gm
 XCC zero out sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF, GBW near 2 MHz for a narrow noise band; slew 13 uA / 5.6 pF = 2.3 V/us
 
 * TRIM REPLICA
-* The replica pair runs at the inversion level of XM1 and XM2, and its gates are held 37 mV apart, so its
+* The replica pair runs at the inversion level of XM1 and XM2, and its gates are held 43 mV apart, so its
 * current difference follows gm of the input pair over temperature.
-XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58 $ W/L per uA of XM1; L 8 brings sigma near 1.2 mV, 3% of the spacing
-XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58 $ matched to XMRA
-* Estimate of the replica n-well junction (about 450 um2 and 90 um of edge).
-Cwell_replica replica_tail vss 0.07p
-XRS replica_high replica_low vss sky130_fd_pr__res_high_po_0p35 l=19.3 $ about 18.9 kOhm; sets the step, centred between ss_cold and ff_hot
-XMRL replica_low replica_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts the replica gates near 0.8 V; also the gate bias of the bleed sinks
+XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ W/L per uA of XM1; 624 um2 brings sigma near 0.6 mV, 1.4% of the spacing
+XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMRA
+* Estimate of the replica n-well junction (about 1600 um2 and 170 um of edge).
+Cwell_replica replica_tail vss 0.24p
+* The spacing is the reference current times XRSA to XRSD, so it follows their ratio to the resistor
+* of the chip's bias generator, which is the same high_po kind, and not their absolute value.
+XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit, about 21.2 kOhm; two in series, two strings in parallel, for 0.5% matching
+XRSB spacing_a replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
+XRSC replica_high spacing_b vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit
+XRSD spacing_b replica_low vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit; 43 mV at 2 uA centres the step near 0.82 mV, between ss_cold and ff_hot
+XMRG replica_low replica_low vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA/um puts the replica gates near 0.5 V at tt, mid input, so XMRT keeps at least 0.37 V at ss, -20 C and 1.71 V
+XMRL sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate bias of the bleed sinks, twice their density
 
 * LSB CURRENT
-XMSA0 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit, 0.3 uA; L 8 for matching
-XMSA1 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSA2 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSA3 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB0 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB1 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB2 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMSB3 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense unit
-XMCA unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the A current out of unit
-XMCB copy_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the B current
-XMPC copy_b copy_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 turn of the B copy
-XMPD unit copy_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns the B copy into unit, so the diodes below carry A - B
-XMU0 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, about 26 nA at tt; L 20 keeps each unit near 2% sigma
+* B is mirrored once onto sense_a and only A - B leaves through the difference diode, so a mirror
+* error counts against B alone. The difference diode runs at the density of the B diode, so sense_a
+* and sense_b sit at the same voltage and the B copy sees the VDS of its diode.
+XMSB0 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit, 0.2 uA; W/L 1/10 and 40 um2 for about 0.8% current matching
+XMSB1 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSB2 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSB3 sense_b sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B diode unit
+XMSA0 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit, matched to XMSB0; draws B out of sense_a
+XMSA1 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMSA2 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMSA3 sense_a sense_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B copy unit
+XMDF0 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ difference diode unit, about 0.21 uA, the density of the B diode
+XMDF1 sense_a sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ difference diode unit
+XMK0 unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of A - B out of unit
+XMK1 unit sense_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XMU0 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, (A - B)/16 or about 26 nA at tt; L 20 keeps each unit near 2% sigma
 XMU1 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMU2 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMU3 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU4 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU5 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU6 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU7 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU8 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU9 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU10 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU11 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU12 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU13 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU14 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMU15 unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, sixteen in all
 
 * TRIM DAC
 XMD0 bus0 unit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, one unit
