@@ -1,4 +1,5 @@
 Bootstrapped sample switch: tracking, hold leakage and device voltages
+.include benches/reference.spice
 .param edge=1n
 .include benches/levels.spice
 

@@ -1,10 +1,11 @@
 Hold droop of both sampling capacitors with the column as the row leaves it
+.include benches/reference.spice
 .param edge=1n
 .param offset=0.05
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 Vtrim_low trim_low 0 0
 Vtrim_high trim_high 0 {vdd}

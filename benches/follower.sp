@@ -1,11 +1,12 @@
 * Gritta buffer as a follower: DC input range, offset at mid code, supply current
+.include benches/reference.spice
 
 .include benches/levels.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vsupply vdd_buffer 0 {vdd} $ buffer supply alone, for its current
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 Xbias ibias ib_load ib vdd 0 bias
 Rload ib_load 0 200k $ stands in for the column load diode

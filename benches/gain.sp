@@ -1,10 +1,11 @@
 * Gritta swing gain: two rows of 0.3 V swing at the dark level on a driven column
+.include benches/reference.spice
 .include spice/column_analog.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 Vlevel1 level1 0 {dark_source-0.3}
 Vlevel2 level2 0 {dark_source}

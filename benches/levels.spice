@@ -12,7 +12,7 @@
 .param dark_source = {dark_col + 0.05}
 
 Vreplica replica_vdd 0 {vdd}
-Ireplica_ref replica_vdd replica_ibias 1u
+Xreplica_ref replica_ibias replica_vdd 0 reference
 Xreplica_bias replica_ibias replica_ib_load replica_ib_buf replica_vdd 0 bias
 Vreplica_buf replica_vdd replica_ib_buf 0
 Xreplica_load replica_col replica_load_en replica_ib_load replica_vdd 0 col_load

@@ -1,11 +1,12 @@
 * Gritta pixel headroom: two 150 pA rows in a row after a dark settling row
+.include benches/reference.spice
 .include benches/phases.spice
 .include benches/photodiode.spice
 .include benches/pixel3t.spice
 
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 Xbias ibias ib_load ib_buf vdd 0 bias
 Vbuf vdd ib_buf 0

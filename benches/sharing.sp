@@ -1,10 +1,11 @@
 * Gritta sharing: effective buffer input capacitance from the DC-level shift at swings 0, 0.15 and 0.3 V
+.include benches/reference.spice
 .include spice/column_analog.spice
 .include benches/drivencolumn.spice
 .include benches/levels.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
 * level1 steps down in the idle time after each row
 Vlevel1 level1 0 PWL(0 {dark_source} 33u {dark_source} 33.1u {dark_source-0.15} 54.1u {dark_source-0.15} 54.2u {dark_source-0.3})

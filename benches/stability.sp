@@ -1,12 +1,13 @@
 * Gritta buffer loop gain as a follower into 2 pF, at the lowest and the highest input
+.include benches/reference.spice
 
 .include benches/levels.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
-Iref_low vdd ibias_low 1u
+Xref_low ibias_low vdd 0 reference
 Rref_low vdd ibias_low 100Meg
-Iref_high vdd ibias_high 1u
+Xref_high ibias_high vdd 0 reference
 Rref_high vdd ibias_high 100Meg
 Xbias_low ibias_low ib_load_low ib_low vdd 0 bias
 Xbias_high ibias_high ib_load_high ib_high vdd 0 bias

@@ -159,8 +159,8 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
    * - LR4
      - major
      - The trim step is the ideal reference current times one poly resistor, so it follows the resistor's corner.
-     - Not fixed. A reference that follows 1/R of the same resistor type would remove the resistor corner and most of its temperature drift, and would leave about -7% and +5% from the transistors.
-     - signoff/crossings.toml, resistors and MIM against the MOS corner: 0.622 mV (span 19.3 mV) at ss, -20 C with res low, 0.948 mV at ff, 85 C, 1.71 V with res high. The span is not yet judged in every sample. Open (signoff/pending).
+     - The bench reference is a 1.2 V bandgap across a 1.2 MOhm high_po resistor (benches/reference.spice), as a chip's bias generator gives it, so the spacing is a ratio of two resistors of one kind. Every bench takes it. The replica gates have their own diode, B is mirrored once for the LSB, and the replica, spacing and bias units are larger. Row trim_span_every_sample judges the span in each sample (doc/notes/trim-step.md).
+     - signoff/crossings.toml: 0.808 mV at ss_cold_rclow and 0.819 mV at ff_hot_rchigh. trim_step_crossings 0.805 to 0.836 mV. trim over 20 samples: mean step 0.825, 0.805 and 0.830 mV, smallest span 23.89, 23.15 and 24.20 mV at tt, ss_cold and ff_hot (`signoff sim`, commit 3b31f61). Fixed.
    * - LR5
      - minor
      - The noise read decks held C1 through a closed s1, so kT/C was counted three times in the swing.

@@ -19,9 +19,10 @@ DECK = """
 .include {root}/benches/photodiode.spice
 .include {root}/benches/pixel3t.spice
 .include {root}/benches/phases.spice
+.include {root}/benches/reference.spice
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-Iref vdd ibias 1u
+Xref ibias vdd 0 reference
 Xbias ibias ib_load ib_buf vdd 0 bias
 Vbuf vdd ib_buf 0
 Xload col load_en ib_load vdd 0 col_load

@@ -61,7 +61,7 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 | vdd, vss | supply | 1.71 to 1.89 V |
 | col | analog in | column line from the pixel array |
 | out | analog out | v1, v2 and the DC level in turn, into a 2 pF next stage |
-| ibias | analog in | 1 uA reference current, sourced into the pin |
+| ibias | analog in | 1 uA reference current at tt and 27 C, sourced into the pin; it follows 1/R of a high_po resistor, as a chip's bias generator gives it |
 | clk, rst_n, start | in | 10 MHz clock, active-low reset, row strobe |
 | trim0 to trim4 | in | offset trim code, trim4 the MSB; a higher code raises out |
 | pix_sel, pix_rst | out | row strobes for the pixel row driver |
