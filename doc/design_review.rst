@@ -119,8 +119,8 @@ Found in simulation
    * - S3
      - major
      - ff at 85 C and 1.71 V with the poly resistors and MIM high (ff_hot_rchigh). The follower's lowest input is 0.17 V against 0.15 V, because the cascode shift is a MOS current times a poly resistor and grows 25% with the resistor.
-     - Not fixed. A bleed current that follows 1/R of the same resistor type would cancel the sheet resistance (doc/notes/buffer-cascode-shift-corner.md).
-     - Row follower_bottom_rc in signoff/crossings.toml: 0.17 V at ff_hot_rchigh, 0.05 V at ss_cold_rclow. Open (signoff/pending).
+     - The bench reference now follows 1/R of a high_po resistor (LR4), so the bleed current through XRSH falls as the resistor rises, and the cascodes were widened from W 120 to W 180 (doc/notes/buffer-cascode-shift-corner.md, doc/notes/trim-step.md).
+     - Row follower_bottom_rc in signoff/crossings.toml: 0.145 V at ff_hot_rchigh, 0.05 V at ss_cold_rclow (CI run of commit ed893dc), against 0.17 V before. Fixed.
    * - S4
      - major
      - The column on the extracted core at tt. The sharing bench gave 7.56 fF of effective input capacitance, against 4.28 fF on the schematic and the 6 fF row, because C2 carried 1.3 fF more wiring than C1 and C12 added its own term.

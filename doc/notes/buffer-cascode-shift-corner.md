@@ -24,7 +24,7 @@ We ran the follower deck that signoff wrote for ff_hot_rchigh by hand, with the 
 
 ## Proposed fix
 
-Not fixed, and the netlist is unchanged. The bleed current of XMSK should come from a reference that follows 1/R of a res_high_po resistor, so the shift becomes a ratio of two poly resistors times a MOS voltage and the sheet resistance cancels. The trim DAC needs the same kind of reference for its step (LR4 of the design review), so one reference can serve both.
+The bench reference now follows 1/R of a res_high_po resistor (benches/reference.spice, brought in for the trim step), so the bleed current of XMSK falls as the resistor rises and the shift becomes a ratio of two poly resistors times a MOS voltage. The cascodes were also widened from W 120 to W 180. The CI run of commit ed893dc gives 0.145 V at ff_hot_rchigh and 0.05 V at ss_cold_rclow, and the row is met.
 
 ## Full-range step
 
