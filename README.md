@@ -69,7 +69,7 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two `.ci/run`s, each on a clean clone with an empty HOME. The schematic column is the run of commit da75c46, on the core's schematic with estimated wire loads. The extracted column is the run of commit 01e5c60, on the core as Magic extracts it, and it has the bootswitch sizes of LR2 and the 1/R bench reference of LR4 too, so the two differ by more than the layout. "not run" marks a row that the earlier run did not have, or whose bench has changed since. In the later run gritta was SIGNOFF OPEN, with every row not met and every part not built in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews of the plan and of the first cut, and the last ones repeat the short benches at the crossings of supply and temperature.
+The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two `.ci/run`s, each on a clean clone with an empty HOME. The schematic column is the run of commit da75c46, on the core's schematic with estimated wire loads. The extracted column is the run of commit 01e5c60, on the core as Magic extracts it, and it has the bootswitch sizes of LR2 and the 1/R bench reference of LR4 too, so the two differ by more than the layout. tools/results_table.py writes the table from the two runs' tables. "not run" marks a row that the earlier run did not have, or whose bench has changed since. In the later run gritta was SIGNOFF OPEN, with every row not met and every part not built in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews of the plan and of the first cut, and the last ones repeat the short benches at the crossings of supply and temperature.
 
 | Row | Limit | Schematic | Extracted | Unit | Where (extracted) | Status (extracted) |
 |---|---|---|---|---|---|---|

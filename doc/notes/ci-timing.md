@@ -39,3 +39,5 @@ signoff/crossings.toml now runs the short benches at ss_cold_rclow and ff_hot_rc
 | stability, trimdac, noise, pixel | 2 each | 10 s | 32 s |
 
 The readout and the trim search are not run in this configuration. At two corners they would add about 36 and 11 CPU-minutes (from the times above).
+
+With the drawn core, `.ci/run` on a clean clone with an empty HOME took 20 min 20 s of wall time and 127 CPU-minutes at commit 01e5c60. signoff/core.toml (DRC, LVS, extraction, the hold bench and the layout fault) takes about 20 s of that, and `make layout` a few seconds.
