@@ -3,6 +3,7 @@ import io
 import math
 import os
 import shutil
+import subprocess
 import tempfile
 import unittest
 
@@ -19,6 +20,21 @@ WAVES = ("time", "col", "out", "s1", "s2", "rd1", "share")
 def alternating(mean, deviation, count=64):
     """count samples of exactly this mean and population deviation."""
     return mean + deviation * np.array([1.0, -1.0] * (count // 2))
+
+# one row of the bench timing, the DC level 0.4 mV below the column mean
+NGSPICE_ROW = """row
+Vs1 s1 0 PULSE(0 1.8 1u 1n 1n 1u 10u)
+Vrd1 rd1 0 PULSE(0 1.8 1u 1n 1n 2.4u 10u)
+Vs2 s2 0 PULSE(0 1.8 3.5u 1n 1n 1u 10u)
+Vshare share 0 PULSE(0 1.8 5.5u 1n 1n 1u 10u)
+Vcol col 0 PWL(0 0.45 1.9u 0.5 2.1u 0.5 2.3u 0.8)
+Vout out 0 PWL(0 0.5012 3.4u 0.5012 3.401u 0.8021 5.5u 0.8021 5.501u 0.6496)
+.control
+tran 2n 7u
+write row.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)
+.endc
+.end
+"""
 
 
 def write_raw(path, waves):
@@ -198,6 +214,19 @@ class Offsets(unittest.TestCase):
         path = self.column("a.raw", 0.3e-3)
         with self.assertRaisesRegex(measure.MeasureError, "a.raw: no waveform"):
             measure.dark_offset(path, VDD, prefix="xcol.")
+
+    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
+    def test_ngspice_raw_and_its_truncation(self):
+        deck = os.path.join(self.folder, "row.sp")
+        with open(deck, "w") as handle:
+            handle.write(NGSPICE_ROW)
+        subprocess.run(["ngspice", "-b", deck], cwd=self.folder, check=True, capture_output=True)
+        path = os.path.join(self.folder, "row.raw")
+        self.assertAlmostEqual(measure.dark_offset(path, VDD), -0.4e-3, places=7)
+        with open(path, "r+b") as handle:
+            handle.truncate(os.path.getsize(path) - 100)
+        with self.assertRaisesRegex(measure.MeasureError, "row.raw.*truncated"):
+            measure.dark_offset(path, VDD)
 
     def test_command_line(self):
         paths = [self.column("a.raw", 0.3e-3), self.column("b.raw", -0.7e-3)]
