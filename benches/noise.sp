@@ -61,7 +61,9 @@ let share_uv = sqrt(share_one[length(share_one)-1])*1e6
 let ktc_uv = sqrt(1.380649e-23*300.15/1e-12)*1e6
 let swing_uv = sqrt(noise1.sample_swing[length(noise1.sample_swing)-1] + noise3.read_swing[length(noise3.read_swing)-1])*1e6
 let dc_uv = sqrt(noise1.sample_dc[length(noise1.sample_dc)-1] + share_one[length(share_one)-1])*1e6
+let sample_swing_uv = sqrt(noise1.sample_swing[length(noise1.sample_swing)-1])*1e6
+let read_swing_uv = sqrt(noise3.read_swing[length(noise3.read_swing)-1])*1e6
 let check_uv = noise2.onoise_total*1e6
-print sample_uv check_uv read_uv share_uv ktc_uv swing_uv dc_uv
+print sample_uv check_uv read_uv share_uv ktc_uv sample_swing_uv read_swing_uv swing_uv dc_uv
 .endc
 .end

@@ -29,15 +29,23 @@ def run_deck(body, folder, corner="tt", temp=None, vdd=None, header=None, timeou
     deck = "* gritta helper run\n" + models + "\n" + body
     if not deck.rstrip().endswith(".end"):
         deck += "\n.end\n"
+    return run_whole(deck, folder, timeout=timeout)
+
+
+def run_whole(deck, folder, raw=None, timeout=600):
+    """Run a complete deck (title, models and all) in batch mode in folder.
+
+    raw names a raw file for the deck's own analyses, as ngspice -r writes it.
+    """
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    command = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [path]
     try:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"ngspice timed out after {timeout} s") from error
     text = done.stdout + done.stderr
