@@ -7,7 +7,7 @@ RTL := build/rtl
 GDS := build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout picture tables unit sequencer-check signoff check readout pixel-headroom follower-crossings clean
+.PHONY: all rtl layout picture tables unit sequencer-check rtl-bench signoff check readout pixel-headroom follower-crossings clean
 
 all: rtl
 
@@ -46,6 +46,9 @@ unit:
 
 sequencer-check: rtl
 	$(PYTHON) tests/sequencer_check.py
+
+rtl-bench:
+	$(PYTHON) benches/rtl.py --out build/rtl_bench
 
 # Every configuration in signoff/ is run, even after one fails.
 signoff: rtl layout
