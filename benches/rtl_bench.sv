@@ -124,11 +124,11 @@ module rtl_bench;
     end
 
     // REFERENCE MODEL
-    // Cycles are counted from the edge that takes start, and each output is
-    // asserted by the edge that begins its first cycle and released by the
-    // edge that begins its last, as in the row table. The row ends on the
-    // edge of cycle 55, which also drops pix_sel, so a start is taken again
-    // from the edge after it.
+    // Written from the row table. Cycles are counted from the edge that takes
+    // start, and a span "0 to 10" is asserted on edge 0 and released on edge 10.
+    // The row ends on the edge of cycle 55, and a start is taken again from
+    // the edge after it, so even back-to-back rows keep a cycle between share
+    // and the next s1.
     localparam int ROW_END = 55;
 
     int  row_cycle = -1;          // cycle begun by the last edge, -1 between rows
@@ -180,7 +180,8 @@ module rtl_bench;
         return value;
     endfunction
 
-    // Phases that must not overlap, each pair a cycle apart
+    // Pairs that must not overlap and must be a cycle apart: s1 with pix_rst,
+    // s2 and share, s2 with share and pix_rst, pix_rst with share, rd1 with rd2
     function automatic int pair_first(input int pair);
         case (pair)
             0, 1, 2: return S1;
