@@ -7,7 +7,7 @@ RTL := build/rtl
 GDS := build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout picture tables unit sequencer-check signoff check readout pixel-headroom follower-crossings clean
+.PHONY: all rtl flow layout picture tables unit sequencer-check signoff check readout pixel-headroom follower-crossings clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ $(RTL)/sequencer.v: rtl/sequencer.sv tools/sequencer.tcl
 
 $(RTL)/sequencer.spice: $(RTL)/sequencer.v tools/sequencer_spice.py
 	$(PYTHON) tools/sequencer_spice.py $< $@
+
+# STOCK OPENROAD FLOW OF THE SEQUENCER
+flow:
+	tools/flow.sh build/flow
 
 # DRAWN SAMPLING CORE
 layout: $(GDS)/sampling_core.gds
