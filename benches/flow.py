@@ -12,9 +12,10 @@ from gritta import flowreport  # noqa: E402
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    work = os.path.join(os.path.abspath(folder), "flow")
-    log_path = os.path.join(os.path.abspath(folder), "flow.log")
+    folder = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR") or os.getcwd())
+    os.makedirs(folder, exist_ok=True)
+    work = os.path.join(folder, "flow")
+    log_path = os.path.join(folder, "flow.log")
 
     # The flow's own output goes to a log, so that no line of it is read as a figure.
     with open(log_path, "w", encoding="utf-8") as log:
