@@ -68,6 +68,14 @@ check: unit rtl layout
 readout: rtl
 	$(SIGNOFF) sim $(CONFIG) readout --corner tt
 
+# MODEL AND LOW-LIGHT RECORDS
+model: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# The records take a few minutes and run here, not in CI; doc/records/ keeps their results.
+records: rtl layout
+	$(PYTHON) tools/records.py
+
 # DESIGN-REVIEW RUNS OUTSIDE CI
 pixel-headroom:
 	$(SIGNOFF) sim $(CONFIG) pixel --corner ss_cold

@@ -123,6 +123,8 @@ def main():
         print(f"level{index}_dc_model_v = {model['dc']:.6f}")
         print(f"level{index}_dc_transistors_v = {row.out_dc:.6f}")
         print(f"level{index}_dc_diff_mv = {difference * 1e3:.4f}")
+        print(f"level{index}_swing_model_mv = {(model['v2'] - model['v1']) * 1e3:.4f}")
+        print(f"level{index}_swing_transistors_mv = {(row.out_v2 - row.out_v1) * 1e3:.4f}")
 
     # PARAMETERS AS FIGURES
     print(f"reset_fit_error = {fits['law']['fit_error']:.4f}")
@@ -137,7 +139,7 @@ def main():
     print(f"offset_mv = {columns['offset'] * 1e3:.4f}")
     print(f"trim_step_mv = {columns['trim_step'] * 1e3:.4f}")
     print(f"dc_error_mv = {max(model_errors, key=abs) * 1e3:.4f}")
-    print(f"spread_mv = {max(spreads) * 1e3:.6f}")
+    print(f"spread_uv = {max(spreads) * 1e6:.4f}")
     print(f"agree_mv = {max(abs(value) for value in differences) * 1e3:.4f}")
 
 

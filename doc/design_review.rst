@@ -34,7 +34,7 @@ Plan review
      - major
      - ss_cold, S2 to RD2. pix_sel and s2 on one edge let C2 follow a falling column.
      - s2 opens 2 us before pix_sel falls, set by the sequencer's cycle table.
-     - Sequencer check at tt in CI, and once at ss_cold (tests/sequencer_check.py). The readout prints C2 against the column across the s2 edge: readout.s2_step_mv is -0.90, -0.72 and -1.07 mV at tt, ss_cold and ff_hot, the switch's pedestal, which the swing error removes with the column sample. The planted logic fault that releases pix_sel with s2 is not built yet.
+     - Sequencer check at tt in CI, and once at ss_cold (tests/sequencer_check.py). The readout prints C2 against the column across the s2 edge: readout.s2_step_mv is -0.90, -0.72 and -1.07 mV at tt, ss_cold and ff_hot, the switch's pedestal, which the swing error removes with the column sample. The planted logic fault tests/faults/pix_sel_with_s2.patch releases pix_sel with s2, and the rtl bench (benches/rtl_bench.sv), which checks that pix_sel falls 2 us after s2 opens, fails it with 19673 failed checks (a patched copy, benches/rtl.py).
    * - DR5
      - blocking
      - Every corner, SHARE, 0.3 V swing. An input pair with its n-well at vdd draws 14 to 26 fF, an error of up to 2 mV.
@@ -58,8 +58,8 @@ Plan review
    * - DR9
      - major
      - 150 pA level, model_agreement. A one-input reset map ignores the photocurrent during reset.
-     - Belongs to the model, which is not built yet.
-     - Open (signoff/pending).
+     - The model integrates the soft reset as C(V) dV/dt = I(V) - Iph - Idark - leakage (model/pixel3t.sv), with I(V) fitted at each corner to the reset device's sweep.
+     - Model bench (model_agreement): at 34 and 150 pA the model's steady photodiode lies 0.34 and 0.78 mV below the transistors' at tt, 0.42 and 0.87 mV at ss_cold, 0.69 and 0.86 mV at ff_hot, and the DC levels agree within 0.26 mV (`signoff sim signoff/gritta.toml model` at each corner). Closed.
 
 Second reading
 --------------
@@ -91,8 +91,8 @@ Second reading
    * - R4
      - major
      - The model's 64 samples a level would record the soft-reset climb as noise.
-     - The model is not built yet. When it is, each level starts from the steady level of gritta/steady.py.
-     - Open (signoff/pending).
+     - Every level of the model starts from the fixed point of the model's own one-row map (model/levels_bench.sv), and the transistors from that of gritta/steady.py.
+     - Row model_steady_spread: the second row of a level moves by 0.27 uV at most at tt. The records check 64 rows a level with noise off (10 uV at most). Closed.
 
 Found in simulation
 -------------------
@@ -126,6 +126,11 @@ Found in simulation
      - The column on the extracted core at tt. The sharing bench gave 7.56 fF of effective input capacitance, against 4.28 fF on the schematic and the 6 fF row, because C2 carried 1.3 fF more wiring than C1 and C12 added its own term.
      - XCBAL, a 1.5 um MIM on h1, balances the buffer's input and the extra wiring on the C2 side (doc/notes/sampling-core-layout.md).
      - sharing on the extracted core: 2.36, 0.96 and 3.71 fF at tt, ss_cold and ff_hot, and 3.90 fF at ss_cold_rclow (`signoff sim` and `signoff run signoff/crossings.toml`, tree of commit 97bcb0d and later). Fixed.
+   * - S5
+     - major, for the low-light rows
+     - The dark and dim rows of every column bench. ngspice's gmin (1 pS) across the reset device's source junction draws 1.35 pA from the photodiode at the dark level at tt, far above the 5 fA row and the dark current, so the benches do not resolve the dimmest photocurrents.
+     - None yet. The model takes the leakage as fitted, so it agrees with the transistors. A gmin of 1e-15 leaves the dark steady level at ss_cold (6 aA of dark current) unfound (doc/notes/pixel-gmin-leak.md).
+     - Model bench prints model.leak_pa. Open (signoff/pending, pixel_gmin_leak).
 
 Review of the first cut
 -----------------------

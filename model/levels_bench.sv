@@ -6,7 +6,7 @@ module levels_bench;
     localparam real PERIOD = 100.0;       // ns, 10 MHz clock
     localparam integer ROW_CYCLES = 211;  // 21.1 us, 20 us of integration
     localparam real PHASE = 500.0;        // ns into S1, where a row's level is set and read
-    localparam real TOLERANCE = 1e-6;     // V, fixed point of the one-row map
+    localparam real TOLERANCE = 0.1e-6;   // V, fixed point of the one-row map
     localparam integer SEARCH_ROWS = 40;
 
     real iph, col, out;
@@ -95,7 +95,7 @@ module levels_bench;
         forever begin
             point = high - high_gap * (high - low) / (high_gap - low_gap);
             map_gap(point, point_gap);
-            if ($abs(point_gap) < TOLERANCE || $abs(high - low) < 1e-6) begin
+            if ($abs(point_gap) < TOLERANCE || $abs(high - low) < 1e-9) begin
                 level = point;
                 return;
             end
