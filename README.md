@@ -32,12 +32,19 @@ Every analog block is a hand-written SPICE subcircuit under spice/, with the rea
 | column_analog | spice/column_analog.spice | the analog column with its estimated wire loads |
 | sequencer | rtl/sequencer.sv | row sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
 | gritta_column | spice/gritta_column.spice | the top: column_analog and the sequencer |
+| model | model/gritta_column.sv, model/pixel3t.sv | real-number model of the column, timed by the sequencer RTL, and of the bench pixel |
 
 ## Layout
 
 The sampling core is drawn by layout/sampling_core.py, a gdstk script that places the transistors of the kit's Magic generators (layout/devices.tcl) and draws the capacitor array, the wells, the taps and the wiring. `make layout` writes build/gds/sampling_core.gds, and `make picture` the image below. C1 and C2 sit in common centroid (ABBA over BAAB) inside a ring of dummy units, their top plates routed as point images of each other with a vss shield between every A and B strap. The two bootswitches and the share switch sit in three rows on the left. Every column bench simulates the core as Magic extracts it, and signoff/core.toml signs off its DRC, LVS and hold droop (doc/notes/sampling-core-layout.md).
 
 ![Sampling core](doc/sampling_core.png)
+
+## Model and logic
+
+A real-number model of the column and the bench pixel (model/) runs in Icarus with the sequencer RTL itself. The model bench (benches/model.py) takes its parameters from block simulations at the corner under test, on the drawn core as extracted, and compares the DC level with the column's transistors at the readout's 8 levels, each level from its own steady level. `make records` runs it over 16 levels of 64 rows for the low-light records in doc/records/, whose noise figures are estimates. The sequencer has a self-checking Icarus bench around the model (benches/rtl_bench.sv, with the reset test) and goes through the kit's stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate (tools/flow.sh, doc/notes/sequencer-flow.md). The flow's own `make lvs` fails as installed and is left out.
+
+The datasheet, doc/datasheet.md, gives the ports, the row sequence, the trim procedure and every row at every corner.
 
 ## Row sequence
 
@@ -131,7 +138,7 @@ The same run of commit 01e5c60 gave, for the drawn core alone (signoff/core.toml
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout.
+The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout. The datasheet's plots (tools/plots.py, tools/records.py) also need matplotlib, which CI does not run.
 
 On a fresh machine, the main job (the whole column with the pixel and the transistor-level sequencer at tt, printing v1, v2 and the DC level of each of the 8 levels) is
 
@@ -152,8 +159,12 @@ which is what `.ci/run` calls.
 | rtl | synthesises the sequencer and writes it as a subcircuit of kit cells |
 | layout | writes the generators' transistors and then the drawn sampling core to build/gds |
 | picture | renders the drawn core to doc/sampling_core.png through KLayout |
-| unit | unit tests of the raw reader, the row extractor and the trim search |
+| unit | unit tests of the raw reader, the row extractor, the trim search, the SNR and offset extractors, the model's fits and the flow's report reader |
 | sequencer-check | the sequencer's transistors at tt, every edge and phase code checked |
+| rtl-bench | the sequencer RTL inside the real-number model in Icarus: every edge, phase code, level and the reset test checked |
+| flow | the kit's stock OpenROAD flow on the sequencer for sky130hd, at the slow and fast corners |
+| model | the model bench at tt: block runs, the model in Icarus and the transistors at the readout's 8 levels |
+| records | the low-light records of the model at tt, 16 levels of 64 rows, into doc/records/ (a few minutes, not in CI) |
 | signoff | `signoff run` on every configuration in signoff/, then signoff/pending |
 | readout | the main job above |
 | tables | the gm/ID and switch tables |
