@@ -61,15 +61,62 @@ def limit(row):
 
 
 def cell(value):
-    return "" if value is None else f"{value:.4g}"
+    if value is None:
+        return ""
+    if value == int(value) and abs(value) < 1e7:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+MODEL_FIGURES = [
+    ("agree_mv", "DC level, model less transistors, worst of 8 levels", "mV"),
+    ("reset_fit_error", "Largest relative miss of the reset law", ""),
+    ("c_extra_ff", "Pixel devices on the photodiode at the reset level", "fF"),
+    ("reset_gate_step_mv", "Photodiode step at the reset gate's fall", "mV"),
+    ("leak_pa", "Photodiode leakage at the reset level", "pA"),
+    ("pedestal1_mv", "C1 pedestal at col = 0", "mV"),
+    ("pedestal2_mv", "C2 pedestal at col = 0", "mV"),
+    ("c_in_ff", "Effective input capacitance on C2 in SHARE", "fF"),
+    ("share_step_mv", "Share switch step", "mV"),
+    ("gain", "Buffer gain", ""),
+    ("offset_mv", "Buffer offset at the centre of the trim range", "mV"),
+    ("trim_step_mv", "Trim step", "mV"),
+]
+
+
+def model_table(run):
+    """The model's figures at every corner, from the model bench's logs of a run."""
+    logs = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "model", corner, "command.log")
+        found = {}
+        with open(path) as handle:
+            for line in handle:
+                name, _, value = line.partition(" = ")
+                if value:
+                    found[name.strip()] = float(value)
+        logs[corner] = found
+    print("| Figure | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name, about, unit in MODEL_FIGURES:
+        missing = [corner for corner in CORNERS if name not in logs[corner]]
+        if missing:
+            raise SystemExit(f"{run}: no {name} at {', '.join(missing)}")
+        print(f"| {about} | {unit} | " + " | ".join(cell(logs[corner][name]) for corner in CORNERS) + " |")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("schematic", help="values.csv of the run on the core's schematic")
-    parser.add_argument("extracted", help="values.csv of the run on the extracted core")
+    parser.add_argument("schematic", nargs="?", help="values.csv of the run on the core's schematic")
+    parser.add_argument("extracted", nargs="?", help="values.csv of the run on the extracted core")
     parser.add_argument("--config", default="signoff/gritta.toml")
+    parser.add_argument("--model", help="folder of a signoff run, for the model's figures alone")
     options = parser.parse_args()
+    if options.model:
+        model_table(options.model)
+        return
+    if not options.schematic or not options.extracted:
+        parser.error("two values.csv files are needed")
     before, after = values(options.schematic), values(options.extracted)
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
@@ -84,7 +131,9 @@ def main():
                 cells.append("")
             else:
                 cells.append(f"{cell(schematic) or 'not run'} / {cell(extracted) or 'not run'}")
-        about = row.get("about", name).replace("|", "\\|") + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", name.replace("_", " ").capitalize()).replace("|", "\\|")
+        if row.get("stretch"):
+            about += " (stretch)"
         print(f"| {about} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
 

@@ -17,8 +17,11 @@ done
 
 # The flow runs up to its finish stage. Its lvs target fails as installed, so
 # it is left out, and its drc target is left out with it.
+# A make above this one (make -j2 check) hands down its job server, and the
+# flow's stages then race for files that are not written yet, so the flow's
+# make gets none of the caller's flags.
 cd "$work"
-make -f "$FLOW_HOME/Makefile" \
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" \
     FLOW_HOME="$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \

@@ -33,7 +33,7 @@ The column contains the sampling core (C1, C2, both bootswitches, the share swit
 | Column range | 0.15 V up to 0.1 V above the dark steady level of the pixel |
 | Next stage | 2 pF |
 
-The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the dark steady level of the soft reset, which the pixel reaches after many dark rows and which lies 0.82 V at tt. The follower tracks at least 0.1 V above it at every corner (row follower_headroom).
+The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the dark steady level of the soft reset, which the pixel reaches after many dark rows, 0.82 V at tt. The follower tracks at least 0.1 V above it at every corner (row follower_headroom).
 
 ## Row sequence
 
@@ -74,7 +74,7 @@ RESULTS_TABLE
 
 ## Transfer and the real-number model
 
-The column was simulated at 8 photocurrents from 5 fA to 150 pA, every row from the pixel's steady level. The plot shows the DC level and the swing on out at tt from the readout (the transistor-level sequencer), from the model bench's rows on bench phases, and from the real-number model.
+The plot shows the DC level and the swing on out at tt at the readout's 8 photocurrents from 5 fA to 150 pA. The model bench's transistor rows (on bench phases) and the real-number model start every level from its own steady level. The readout, with the transistor-level sequencer, runs its levels one after another from the dark steady level, so each of its rows still carries the previous level's reset. At 34 pA the row integrates from the reset level of the 7.9 pA row, and its own reset ends about 50 mV lower, so v2 lands close to v1 and the swing is near zero. This lag of the soft reset is why the DC level is the more sensitive output at low light.
 
 ![DC level and swing against photocurrent](plots/levels.png)
 
@@ -103,7 +103,26 @@ The records come from the model at tt over 16 photocurrents from 5 fA to 150 pA,
 - Below about 1 pA the swing is that of the bench pixel's leakage, 1.35 pA from ngspice's gmin across the reset device's source junction (doc/notes/pixel-gmin-leak.md). The records there show the column at that leakage, not at the photocurrent alone.
 - The soft reset's noise has a memory of many rows, so 64 rows give DC-level noise figures that scatter by a factor of about 2 between neighbouring levels.
 
-RECORDS_TABLE
+The table is the record of `make records` at commit 4cb60a9.
+
+| Photocurrent (A) | Mean swing (mV) | Swing SNR, column | DC-level noise, column (uV) | Swing SNR, total | DC-level noise, total (uV) |
+|---|---|---|---|---|---|
+| 5e-15 | 2.649 | 12.8 | 125 | 6.38 | 844 |
+| 9.94e-15 | 2.701 | 11.4 | 123 | 6.57 | 682 |
+| 1.98e-14 | 2.752 | 11.7 | 143 | 6.17 | 568 |
+| 3.93e-14 | 2.706 | 10.3 | 119 | 5.36 | 704 |
+| 7.81e-14 | 2.726 | 11.3 | 143 | 6.22 | 614 |
+| 1.55e-13 | 2.918 | 14 | 137 | 6.97 | 511 |
+| 3.09e-13 | 3.108 | 14.7 | 132 | 8.27 | 730 |
+| 6.14e-13 | 3.568 | 16.3 | 143 | 7 | 807 |
+| 1.22e-12 | 4.369 | 21.4 | 138 | 11.6 | 773 |
+| 2.43e-12 | 6.048 | 28.7 | 144 | 13 | 518 |
+| 4.83e-12 | 9.446 | 39.5 | 138 | 17.8 | 540 |
+| 9.6e-12 | 16.21 | 69.1 | 132 | 29.2 | 538 |
+| 1.91e-11 | 29.59 | 154 | 142 | 50.3 | 428 |
+| 3.79e-11 | 56.03 | 252 | 109 | 63.2 | 511 |
+| 7.54e-11 | 108.2 | 598 | 145 | 92.7 | 578 |
+| 1.5e-10 | 209.9 | 826 | 136 | 120 | 949 |
 
 ## Area and power
 

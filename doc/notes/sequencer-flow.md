@@ -45,3 +45,7 @@ With the tree built, 21 endpoints missed hold, the worst by 0.492 ns at the RESE
 ## Wrong slack from the path of a path end
 
 The first corner report printed setup slacks of -2.2444 ns (slow) and -0.7983 ns (fast), while the flow's own worst setup slack was +77.56 ns. The script took `[[$path path] slack]` of the first path end from `find_timing_paths -scenes CORNER`, as the flow's report_metrics does for its critical path. In the final stage's session that value came out as minus the arrival time of the path (2.24 ns on the pix_sel output path). The path end's own `[$path slack]` gives 77.5556 ns, equal to report_checks. flow/corner_slack.tcl now takes that, and the bench's check against the flow's worst slacks would stop a repeat (test_disagrees_with_flow in tests/test_flowreport.py).
+
+## Job server of the calling make
+
+The first `.ci/run` with the flow bench (commit 3b70568) stopped the flow in its floorplan stage with "No rule to make target 2_1_floorplan.sdc", while `signoff run` from a shell had passed. CI runs signoff under `make -j2 check`, and the flow's make took over the caller's MAKEFLAGS and job server, so its stages ran side by side before their inputs existed. tools/flow.sh now starts the flow's make without the caller's make variables. `make -j2 flow unit` then ran the flow to its end.
