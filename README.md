@@ -76,57 +76,59 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two `.ci/run`s, each on a clean clone with an empty HOME. The schematic column is the run of commit da75c46, on the core's schematic with estimated wire loads. The extracted column is the run of commit 01e5c60, on the core as Magic extracts it, and it has the bootswitch sizes of LR2 and the 1/R bench reference of LR4 too, so the two differ by more than the layout. tools/results_table.py writes the table from the two runs' tables. "not run" marks a row that the earlier run did not have, or whose bench has changed since. In the later run gritta was SIGNOFF OPEN, with every row not met and every part not built in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews of the plan and of the first cut, and the last ones repeat the short benches at the crossings of supply and temperature.
+The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two runs. The extracted column is the `.ci/run` of commit 09b6ee2 on a clean clone with an empty HOME, on the core as Magic extracts it. The schematic column is `signoff run signoff/gritta.toml` on a clone of commit 4cb60a9 with the core's layout key taken out, on the core's schematic, which no longer carries the wire estimates that it had before it was drawn. The circuits of the two commits are the same. tools/results_table.py writes the table from the two runs' tables, and the datasheet (doc/datasheet.md) gives every row at every corner. In the CI run gritta was SIGNOFF OPEN, with every row not met and every open item in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews and the model, and the last ones repeat the short benches at the crossings of supply and temperature.
 
 | Row | Limit | Schematic | Extracted | Unit | Where (extracted) | Status (extracted) |
 |---|---|---|---|---|---|---|
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.2051 | 0.2884 | mV | tt | met |
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.2889 | 0.5511 | mV | ff_hot | met |
-| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | -0.37867 | 0.43126 | mV | tt sample 19 | met |
-| Sigma of the DC-level output offset before trim | at most 3 | 1.1242 | 1.076 | mV | ss_cold, sigma of 20 samples | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.3542 | 0.2884 | mV | tt | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.3542 | 0.5511 | mV | ff_hot | met |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | -0.36274 | 0.43126 | mV | tt sample 19 | met |
+| Sigma of the DC-level output offset before trim | at most 3 | 0.96873 | 1.076 | mV | ss_cold, sigma of 20 samples | met |
 | Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 | 1 | 1 |  | tt sample 1 | met |
-| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 6.9664e-05 | 8.4645e-05 |  | tt, sigma/mean of 20 samples | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.1037 | 0.095 | mV | ss_cold | met |
-| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.1457 | 0.1747 | mV | ff_hot | met |
-| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 230.18 | 224.53 | uV | tt | met |
-| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 139.08 | 136.83 | uV | tt | met |
-| Column power, average over the 8-level readout | at most 180 | 77.743 | 81.608 | uW | tt | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.628 | 73.368 | deg | ff_hot | met |
-| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 |  |  | mV |  | not measured |
-| Failed checks of the self-checking sequencer bench, reset test included | at most 0 |  |  |  |  | not measured |
-| Checks made by the sequencer bench | at least 1 |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  |  | ns |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  |  | ns |  | not measured |
-| Detailed-route violations of the routed sequencer | at most 0 |  |  |  |  | not measured |
-| post_trim_offset_stretch | at least -0.6, at most 0.6 | -0.37867 | 0.43126 | mV | tt sample 19 | met (stretch) |
-| noise_swing_stretch | at most 200 | 230.18 | 224.53 | uV | tt | missed (stretch) |
-| noise_dc_stretch | at most 200 | 139.08 | 136.83 | uV | tt | met (stretch) |
-| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.76296 | 0.8293 | mV | ff_hot, mean of 20 samples | met |
-| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 23.652 | 24.868 | mV | ss_cold, mean of 20 samples | met |
-| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | not run | 23.876 | mV | ss_cold sample 8 | met |
-| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.33021 | 0.33449 | V | ff_hot | met |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 5.9622e-05 | 8.4645e-05 |  | tt, sigma/mean of 20 samples | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.095 | 0.095 | mV | ss_cold | met |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.1365 | 0.1747 | mV | ff_hot | met |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 229.37 | 224.53 | uV | tt | met |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 138.53 | 136.83 | uV | tt | met |
+| Column power, average over the 8-level readout | at most 180 | 81.593 | 81.608 | uW | tt | met |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.368 | 73.368 | deg | ff_hot | met |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | 0.4772 | 0.4904 | mV | ss_cold | met |
+| Failed checks of the self-checking sequencer bench, reset test included | at most 0 | 0 | 0 |  | tt | met |
+| Checks made by the sequencer bench | at least 1 | 1.0134e+05 | 1.0134e+05 |  | tt | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 77.556 | 77.556 | ns | tt | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1989 | 0.1989 | ns | tt | met |
+| Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 |  | tt | met |
+| post_trim_offset_stretch | at least -0.6, at most 0.6 | -0.36274 | 0.43126 | mV | tt sample 19 | met (stretch) |
+| noise_swing_stretch | at most 200 | 229.37 | 224.53 | uV | tt | missed (stretch) |
+| noise_dc_stretch | at most 200 | 138.53 | 136.83 | uV | tt | met (stretch) |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.8271 | 0.8293 | mV | ff_hot, mean of 20 samples | met |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 24.834 | 24.868 | mV | ss_cold, mean of 20 samples | met |
+| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | 23.7 | 23.876 | mV | ss_cold sample 8 | met |
+| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.33449 | 0.33449 | V | ff_hot | met |
 | Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.15 | 0.15 | V | ff_hot | met |
-| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 4.812 | 4.114 | fF | ff_hot | met |
-| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.0003 | 0.001 | mV | ff_hot | met |
-| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 1.615 | 1.6152 | pA | ff_hot | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | not run | 1.9173 | V | ff_hot | met |
-| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.1429 | 0.14532 | V | ss_cold | missed |
-| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | 0.23197 | 0.23436 | V | ss_cold | met |
-| Column where s1 opens, move from the dark row to the 5 fA row | at most 0.5 | 0.0971 | 0.0994 | mV | ss_cold | met |
-| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | 0.69197 | 0.672 | mV | tt sample 19 | met |
-| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | 0.33021 | 0.33449 | V | ff_hot temp=85 vdd=1.89 | met |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 2.777 | 4.114 | fF | ff_hot | met |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.001 | 0.001 | mV | ff_hot | met |
+| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 1.6152 | 1.6152 | pA | ff_hot | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | 1.9173 | 1.9173 | V | ff_hot | met |
+| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.14532 | 0.14532 | V | ss_cold | missed |
+| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | 0.23436 | 0.23436 | V | ss_cold | met |
+| Column where s1 opens, move from the dark row to the 5 fA row | at most 0.5 | 0.0993 | 0.0994 | mV | ss_cold | met |
+| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | -0.48675 | 0.672 | mV | tt sample 19 | met |
+| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | 0.33449 | 0.33449 | V | ff_hot temp=85 vdd=1.89 | met |
 | Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | 0.15 | 0.15 | V | ff_hot temp=85 vdd=1.89 | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.48 | 73.243 | deg | ff_hot temp=85 vdd=1.71 | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.2055 | 0.1959 | mV | ss_cold temp=85 vdd=1.71 | met |
-| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 5.185 | 4.443 | fF | ff_hot temp=85 vdd=1.71 | met |
-| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | 0.4899 | 0.4761 | mV | ss_cold temp=85 vdd=1.89 | met |
-| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.0002 | 0.001 | mV | ff_hot temp=85 vdd=1.89 | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | not run | 1.9314 | V | ss_cold temp=-20 vdd=1.89 | met |
-| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 1.6156 | 1.6158 | pA | ss_cold temp=85 vdd=1.89 | met |
-| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.68049 | 0.83646 | mV | ss_cold temp=85 vdd=1.89 | met |
-| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | 0.23197 | 0.23436 | V | ss_cold temp=-20 vdd=1.71 | met |
+| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.243 | 73.243 | deg | ff_hot temp=85 vdd=1.71 | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.1959 | 0.1959 | mV | ss_cold temp=85 vdd=1.71 | met |
+| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 3.976 | 4.443 | fF | ff_hot temp=85 vdd=1.71 | met |
+| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | 0.5051 | 0.4761 | mV | ss_cold temp=85 vdd=1.89 | met |
+| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.001 | 0.001 | mV | ff_hot temp=85 vdd=1.89 | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | 1.9314 | 1.9314 | V | ss_cold temp=-20 vdd=1.89 | met |
+| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 1.6158 | 1.6158 | pA | ss_cold temp=85 vdd=1.89 | met |
+| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.83646 | 0.83646 | mV | ss_cold temp=85 vdd=1.89 | met |
+| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | 0.23436 | 0.23436 | V | ss_cold temp=-20 vdd=1.71 | met |
+| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | -1.3638 | -1.6102 | fF | tt | met |
+| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | 0.069 | 0.069 | uV | tt | met |
 
-The same run of commit 01e5c60 gave, for the drawn core alone (signoff/core.toml), DRC clean in KLayout and Magic, an LVS match, core_hold_droop 0.107 mV at ff_hot on the extracted core and an area of 10292 um2. With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) the trim step is 0.808 and 0.819 mV and the follower's bottom 0.05 and 0.145 V, and every row there is met.
+The same run of commit 09b6ee2 gave, for the drawn core alone (signoff/core.toml), DRC clean in KLayout and Magic, an LVS match, core_hold_droop 0.107 mV at ff_hot on the extracted core and an area of 10292 um2. With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) every row is met. Its planted faults (the Miller capacitor, the C2 track, pix_sel released with s2, and the 50 fF wire at the buffer input) were all caught.
 
 ## Sign-off configurations
 

@@ -41,3 +41,7 @@ signoff/crossings.toml now runs the short benches at ss_cold_rclow and ff_hot_rc
 The readout and the trim search are not run in this configuration. At two corners they would add about 36 and 11 CPU-minutes (from the times above).
 
 With the drawn core, `.ci/run` on a clean clone with an empty HOME took 20 min 20 s of wall time and 127 CPU-minutes at commit 01e5c60. signoff/core.toml (DRC, LVS, extraction, the hold bench and the layout fault) takes about 20 s of that, and `make layout` a few seconds.
+
+## With the model, the logic bench and the flow
+
+`.ci/run` on a clean clone of commit 09b6ee2 with an empty HOME took 26 min 12 s of wall time on 8 cores (22:14:26 to 22:40:38 by the shell's clock). In signoff/gritta.toml the spec group took 1297 s and the four planted faults 100 s, and core and crossings took about 3 min together. The model bench takes about 55 s a corner on its own (`signoff sim signoff/gritta.toml model`), the flow 70 to 80 s on two threads and the rtl bench 2 s, so the readout still sets the length and the new benches add about 2 min to the spec group. The run of commit 3b70568 before it took 25 min 23 s and failed in the flow (doc/notes/sequencer-flow.md).
