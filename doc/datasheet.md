@@ -205,6 +205,6 @@ The drawn sampling core is 10292 um2 (signoff/core.toml, its bounding box). The 
 - A 1 V step on out settles to 2.78 mV down and 1.76 mV up in 0.8 us at ss, 85 C and 1.89 V, against a 0.5 mV aim (settle bench, `.ci/run` of commit 01e5c60). The rows' 0.3 V step meets 0.5 mV.
 - The sequencer's 35 to 75 ps edges raise the bootswitch's largest terminal voltage to 1.994 V at ss, -20 C, 1.89 V in hand-run copies of the bootswitch deck, against 1.931 V with the bench's 1 ns edges and a 1.95 V limit (doc/notes/bootswitch-stress.md).
 - The benches do not resolve photocurrents below the 1.35 pA of gmin leakage of the bench pixel.
-- The swing noise misses the 200 uV stretch row.
+- The swing noise misses the 200 uV stretch row (224.5 uV at tt), which gates nothing.
 
-These stand in signoff/pending with their figures.
+The first four stand in signoff/pending with their figures.
