@@ -44,6 +44,7 @@ Von pd_on 0 1
 Voff pd_off 0 1
 Xon vdd vdd pd_on 0 pixel_reset
 Xoff vdd 0 pd_off 0 pixel_reset
+.save i(von) i(voff)
 .control
 dc Von 0.2 {top} 0.005
 wrdata {folder}/on.txt i(von)
@@ -145,6 +146,7 @@ Viph iph 0 PWL(0 0 3u 0 3.01u {iph_pa})
 Xpix col sel rst iph vdd 0 pixel3t dark=0
 Cline col 0 1p
 .ic v(xpix.pd)={start}
+.save v(xpix.pd)
 .control
 tran 2n {stop} 0 10n
 wrdata {folder}/node.txt v(xpix.pd)
@@ -207,6 +209,7 @@ Vsel sel 0 {{vdd}}
 Xload col sel ib_load vdd 0 col_load
 Vpd pd 0 1
 Xread col sel pd vdd 0 pixel_readout
+.save v(col)
 .control
 dc Vpd 0.4 {top} 0.01
 wrdata {folder}/follower.txt v(col)
