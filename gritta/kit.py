@@ -46,7 +46,7 @@ def header(corner="tt", temp=None, vdd=None, mismatch=False, seed=1):
         f".include {COMBINED}/corners/{process}/specialized_cells.spice",
         f".include {COMBINED}/rescap/{rescap_name}.spice",
         f".include {COMBINED}/rescap/{rescap_name}__lin.spice",
-        f".option seed={seed}",
+        f".option seed={seed} gmin=1e-18",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
