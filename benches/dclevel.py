@@ -19,8 +19,9 @@ SOURCE_DROP = 5e-6 * 10e3  # load current across the driven column's 10 kOhm
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    _, (dark_v1, dark_v2) = column.steady(0.0, folder)
-    _, (dim_v1, dim_v2) = column.steady(0.005, folder)
+    dark = column.steady(0.0, folder)
+    dim = column.steady(0.005, folder)
+    dark_v1, dark_v2, dim_v1, dim_v2 = dark.col_v1, dark.col_v2, dim.col_v1, dim.col_v2
     top = dark_v2 + SOURCE_DROP
     runner = column.open_session("driven", folder, code=START_CODE, levels_v=(top, top))
 

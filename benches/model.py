@@ -109,7 +109,7 @@ def main():
         model = {name: float(rows[0][name]) for name in ("pd_start", "col_v1", "col_v2", "v1", "v2", "dc")}
         spreads.append(max(abs(float(rows[1][name]) - model[name]) for name in ("v1", "v2", "dc")))
         run = os.path.join(folder, f"level_{index}")
-        pd_start, _ = steady.level(current, os.path.join(run, "steady"), netlist, {"header": header})
+        pd_start = steady.level(current, os.path.join(run, "steady"), netlist, header).pd
         row = transistor_row(run, header, netlist, vdd, current, pd_start)
         difference = model["dc"] - row.out_dc
         differences.append(difference)

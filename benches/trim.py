@@ -15,8 +15,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
 
     # A dark column sits at the steady level of the soft reset, not at the level after one reset.
-    photodiode, _ = column.steady(0.0, folder)
-    runner = column.open_session("pixel", folder, code=START_CODE, pd_start=photodiode)
+    dark = column.steady(0.0, folder)
+    runner = column.open_session("pixel", folder, code=START_CODE, pd_start=dark.pd)
 
     result = runner.trim(START_CODE)
     search_count = len(result.measured)
@@ -43,7 +43,7 @@ def main():
         figures["offset_below_mv"] = below
     if above is not None:
         figures["offset_above_mv"] = above
-    figures["steady_pd_v"] = photodiode
+    figures["steady_pd_v"] = dark.pd
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

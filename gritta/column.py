@@ -7,14 +7,9 @@ after the reset are set row by row.
 
 import os
 
-from . import levels, ngsession
+from . import levels, ngsession, steady as steady_state
+from .steady import FIRST_ROW, PERIOD, ROOT
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
-PERIOD = 21.1e-6  # row period, 20 us of integration
-# Every run starts 0.5 us into S1 of row 0, with the pixel selected and loaded, so
-# the operating point ties the follower's source to the photodiode and .ic on the
-# photodiode alone sets its charge. Between rows that source floats.
-FIRST_ROW = -0.5e-6  # start of row 0
 ROW_DONE = 5.6e-6  # after the end of SHARE
 WAVES = ("col", "out", "s1", "s2", "rd1", "share")
 
@@ -131,7 +126,6 @@ def open_session(source, folder, **options):
 
 
 def steady(iph_pa, folder):
-    """Steady photodiode level and its column levels (v1, v2) at this corner and sample."""
-    from . import steady as steady_state
+    """Steady level of the bench pixel (steady.Steady) at this corner and sample."""
     return steady_state.level(iph_pa, os.path.join(folder, f"steady_{iph_pa:g}"),
-                              os.environ["SIGNOFF_NETLIST"], {"header": os.environ["SIGNOFF_HEADER"]})
+                              os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
