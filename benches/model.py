@@ -9,6 +9,7 @@ its own steady level.
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 
@@ -18,14 +19,15 @@ from gritta import blocks, column, levels, spice, steady  # noqa: E402
 
 ROOT = column.ROOT
 LEVELS_PA = [0.005, 0.02181, 0.09509, 0.4147, 1.809, 7.887, 34.4, 150.0]  # as the readout
+CHECK_PA = [1.809, 7.887, 34.4, 150.0]  # where a row moves the photodiode by more than the transient resolves
 CODE = 16
 SOURCES = ["model/levels_bench.sv", "model/pixel3t.sv", "model/gritta_column.sv", "rtl/sequencer.sv"]
 MODEL_ROWS = 2  # the second row shows that the first started from the steady level
 
 
 # PARAMETERS FROM BLOCK RUNS
-def parameters(folder, header, netlist, vdd, temp):
-    law = blocks.reset_law(os.path.join(folder, "reset"), header, vdd, temp)
+def parameters(folder, header, netlist, vdd, temp, low_current=1e-14):
+    law = blocks.reset_law(os.path.join(folder, "reset"), header, vdd, temp, low=low_current)
     node = blocks.pixel_node(os.path.join(folder, "node"), header, netlist, vdd, law["leak0"], law["leak_slope"])
     table = blocks.follower(os.path.join(folder, "follower"), header, netlist, vdd)
     sampling = blocks.column_transfer(os.path.join(folder, "column"), header, netlist, vdd, node["reset_top"] + 0.05)
@@ -67,6 +69,22 @@ def run_model(folder, currents, rows=MODEL_ROWS, extra=()):
         return list(csv.DictReader(handle))
 
 
+# PLAIN DECKS' DARK LEVEL
+def control_level(folder, header, netlist):
+    """Dark steady level and column of the plain decks' search (benches/steady.control)."""
+    def text(name):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            return re.sub(r"^\.include (\S+)", lambda match: f".include {os.path.join(ROOT, match.group(1))}",
+                          handle.read(), flags=re.M)
+    body = "\n".join([f".include {netlist}", f".include {os.path.join(ROOT, 'benches', 'reference.spice')}",
+                      text("levels.spice"), ".control", text("steady.control"), ".endc"])
+    printed = spice.run_deck(body, folder, header=header)
+    found = dict(re.findall(r"^(steady_pd_v|dark_col_v) = ([-+0-9.eE]+)\s*$", printed, flags=re.M))
+    if set(found) != {"steady_pd_v", "dark_col_v"}:
+        raise RuntimeError("the plain decks' search printed no dark level")
+    return float(found["steady_pd_v"]), float(found["dark_col_v"])
+
+
 # TRANSISTORS
 def transistor_row(folder, header, netlist, vdd, iph_pa, pd_start):
     """One row of the column on bench phases, its pixel started at pd_start."""
@@ -88,7 +106,14 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     os.makedirs(folder, exist_ok=True)
 
-    pixel, columns, table, fits = parameters(folder, header, netlist, vdd, temp)
+    # STEADY LEVELS OF THE TRANSISTORS
+    dark = steady.level(0.0, os.path.join(folder, "dark"), netlist, header)
+    steadies = [steady.level(current, os.path.join(folder, f"level_{index}", "steady"), netlist, header)
+                for index, current in enumerate(LEVELS_PA)]
+
+    # The reset law must hold down to the current of the dark level's reset, a 1 us pulse.
+    low_current = min(1e-14, 0.1 * dark.charge_in / 1e-6)
+    pixel, columns, table, fits = parameters(folder, header, netlist, vdd, temp, low_current)
     write_parameters(os.path.join(folder, "pixel.params"), "pixel", pixel)
     write_parameters(os.path.join(folder, "column.params"), "column", columns)
     with open(os.path.join(folder, "follower.table"), "w") as handle:
@@ -109,7 +134,7 @@ def main():
         model = {name: float(rows[0][name]) for name in ("pd_start", "col_v1", "col_v2", "v1", "v2", "dc")}
         spreads.append(max(abs(float(rows[1][name]) - model[name]) for name in ("v1", "v2", "dc")))
         run = os.path.join(folder, f"level_{index}")
-        pd_start = steady.level(current, os.path.join(run, "steady"), netlist, header).pd
+        pd_start = steadies[index].pd
         row = transistor_row(run, header, netlist, vdd, current, pd_start)
         difference = model["dc"] - row.out_dc
         differences.append(difference)
@@ -126,11 +151,40 @@ def main():
         print(f"level{index}_swing_model_mv = {(model['v2'] - model['v1']) * 1e3:.4f}")
         print(f"level{index}_swing_transistors_mv = {(row.out_v2 - row.out_v1) * 1e3:.4f}")
 
+    # DARK LEVEL AND ITS BACKGROUND
+    print(f"dark_pd_v = {dark.pd:.6f}")
+    print(f"dark_col_v = {dark.col_v2:.6f}")
+    print(f"dark_current_fa = {dark.dark * 1e15:.5g}")
+    print(f"dark_leak_fa = {dark.leak * 1e15:.5g}")
+    print(f"dark_alpha = {dark.alpha:.6f}")
+    print(f"dark_runs = {dark.runs}")
+
+    # PLAIN DECKS' SEARCH AGAINST THE MODULE
+    control_pd, control_col = control_level(os.path.join(folder, "control"), header, netlist)
+    print(f"control_pd_v = {control_pd:.6f}")
+    print(f"control_diff_mv = {(control_pd - dark.pd) * 1e3:.4f}")
+    print(f"control_col_diff_mv = {(control_col - dark.col_v2) * 1e3:.4f}")
+
+    # CHARGE BALANCE AGAINST THE ROW-BY-ROW TRANSIENT
+    checks = []
+    for current in CHECK_PA:
+        index = LEVELS_PA.index(current)
+        balance = steadies[index]
+        transient = steady.transient_level(current, os.path.join(folder, f"level_{index}", "transient"),
+                                           netlist, header, balance.pd, balance.alpha * balance.beta)
+        start_mv = (transient.after - balance.pd) * 1e3
+        reset_mv = (transient.reset - balance.pd_reset) * 1e3
+        checks += [start_mv, reset_mv]
+        print(f"level{index}_transient_start_mv = {start_mv:.4f}")
+        print(f"level{index}_transient_reset_mv = {reset_mv:.4f}")
+    print(f"steady_check_mv = {max(abs(value) for value in checks):.4f}")
+
     # PARAMETERS AS FIGURES
+    print(f"reset_law_low_fa = {low_current * 1e15:.4g}")
     print(f"reset_fit_error = {fits['law']['fit_error']:.4f}")
     print(f"reset_gate_step_mv = {fits['node']['gate_step'] * 1e3:.4f}")
     print(f"c_extra_ff = {(pixel['c_extra0'] + pixel['c_extra1'] * fits['node']['reset_top'] + pixel['c_extra2'] * fits['node']['reset_top'] ** 2) * 1e15:.4f}")
-    print(f"leak_pa = {(pixel['leak0'] + pixel['leak_slope'] * fits['node']['reset_top']) * 1e12:.4f}")
+    print(f"leak_fa = {(pixel['leak0'] + pixel['leak_slope'] * fits['node']['reset_top']) * 1e15:.5g}")
     print(f"pedestal1_mv = {columns['pedestal1'] * 1e3:.4f}")
     print(f"pedestal2_mv = {columns['pedestal2'] * 1e3:.4f}")
     print(f"c_in_ff = {columns['c_in'] * 1e15:.4f}")

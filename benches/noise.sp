@@ -2,6 +2,8 @@
 .include spice/column_analog.spice
 .include benches/pixel3t.spice
 .include benches/reference.spice
+* At gmin 1e-18 the operating point needs more iterations and finer gmin steps at ss_cold.
+.option itl1=1000 gminfactor=3
 
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
@@ -13,18 +15,23 @@ Xpixel col1 on pd vdd 0 pixel_readout
 Xref1 ibias1 vdd 0 reference
 Rref1 vdd ibias1 100Meg
 Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_analog
+Vfloat1 held1 0 {vdd-1.0}
+Rfloat1 held1 xtrack.h2 1e15 noisy=0
 Cline1 col1 0 1p
 Cnext1 out1 0 2p
 
 * READ: C1 through the selector, s1 open
 * The held node is set by a noiseless resistor, so the switch's kT/C on C1 is
 * counted once, in the track deck. The sampling gate sits at vss here, as in hold.
+* The resistors put the held nodes' corner near 0.2 mHz, far below the 1 Hz at
+* which the DC level's noise starts, and give the open C2 a DC level at gmin 1e-18.
 Vcol2 col2 0 {vdd-1.0} AC 1
 Xref2 ibias2 vdd 0 reference
 Rref2 vdd ibias2 100Meg
 Xread col2 out2 ibias2 off off off on off off off off off off on vdd 0 column_analog
 Vheld2 held2 0 {vdd-1.0}
-Rheld2 held2 xread.h1 1G noisy=0
+Rheld2 held2 xread.h1 1e15 noisy=0
+Rfloat2 held2 xread.h2 1e15 noisy=0
 Cnext2 out2 0 2p
 
 * SHARED READ: C2 through the selector with the share switch closed, s1 and s2 open
@@ -34,14 +41,15 @@ Xref3 ibias3 vdd 0 reference
 Rref3 vdd ibias3 100Meg
 Xshare col3 out3 ibias3 off off on off on off off off off off on vdd 0 column_analog
 Vheld3 held3 0 {vdd-1.0}
-Rheld3 held3 xshare.h1 1G noisy=0
+Rheld3 held3 xshare.h1 1e15 noisy=0
 Cnext3 out3 0 2p
 
 .control
-* from 10 kHz, about five row periods; slower noise is taken as offset
-noise v(xtrack.h1) Vpd dec 20 10k 10g
-noise v(out2) Vcol2 dec 20 10k 10g
-noise v(out3) Vcol3 dec 20 10k 10g
+* From 1 Hz, because the DC level has no correlated double sampling to take out
+* slow noise. The swing keeps its weighting, which does.
+noise v(xtrack.h1) Vpd dec 20 1 10g
+noise v(out2) Vcol2 dec 20 1 10g
+noise v(out3) Vcol3 dec 20 1 10g
 
 * SAMPLING WEIGHTS
 * v2 - v1 takes the column 2.5 us apart and the reads 2.1 us apart, so noise
@@ -64,6 +72,8 @@ let dc_uv = sqrt(noise1.sample_dc[length(noise1.sample_dc)-1] + share_one[length
 let sample_swing_uv = sqrt(noise1.sample_swing[length(noise1.sample_swing)-1])*1e6
 let read_swing_uv = sqrt(noise3.read_swing[length(noise3.read_swing)-1])*1e6
 let check_uv = noise2.onoise_total*1e6
-print sample_uv check_uv read_uv share_uv ktc_uv sample_swing_uv read_swing_uv swing_uv dc_uv
+* the DC level from 10 kHz, as it was taken before, 80 points above 1 Hz
+let dc_10k_uv = sqrt(noise1.sample_dc[length(noise1.sample_dc)-1] - noise1.sample_dc[80] + share_one[length(share_one)-1] - share_one[80])*1e6
+print sample_uv check_uv read_uv share_uv ktc_uv sample_swing_uv read_swing_uv swing_uv dc_uv dc_10k_uv
 .endc
 .end

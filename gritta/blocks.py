@@ -39,6 +39,7 @@ def bench(name):
 # RESET DEVICE
 RESET_DECK = """
 {includes}
+.option itl1=1000
 Vdd vdd 0 {{vdd}}
 Von pd_on 0 1
 Voff pd_off 0 1
@@ -54,7 +55,7 @@ wrdata {folder}/off.txt i(voff)
 """
 
 
-def reset_law(folder, header, vdd, temp):
+def reset_law(folder, header, vdd, temp, low=1e-14):
     """Reset current into the photodiode with the gate high, and leakage with it low.
 
     The leakage is taken off the current with the gate high, so the law
@@ -69,7 +70,7 @@ def reset_law(folder, header, vdd, temp):
         raise BlockError("reset sweeps do not share their points")
     leak = -np.array(off["i"])
     channel = np.array(on["i"]) + leak
-    law = fit_reset_law(voltage, channel, temp)
+    law = fit_reset_law(voltage, channel, temp, low=low)
     leak_slope, leak0 = np.polyfit(voltage, leak, 1)
     law.update(leak0=float(leak0), leak_slope=float(leak_slope))
     return law
@@ -133,6 +134,7 @@ def fit_reset_law(voltage, current, temp, low=1e-14, high=1e-5):
 # PHOTODIODE NODE
 NODE_DECK = """
 {includes}
+.option itl1=1000
 Vdd vdd 0 {{vdd}}
 Xref ibias vdd 0 reference
 Xbias ibias ib_load ib_buf vdd 0 bias
@@ -201,6 +203,7 @@ def pixel_node(folder, header, netlist, vdd, leak0, leak_slope):
 # SOURCE FOLLOWER
 FOLLOWER_DECK = """
 {includes}
+.option itl1=1000
 Vdd vdd 0 {{vdd}}
 Xref ibias vdd 0 reference
 Xbias ibias ib_load ib_buf vdd 0 bias
@@ -232,6 +235,7 @@ def follower(folder, header, netlist, vdd):
 # SAMPLING, SHARING AND BUFFER
 COLUMN_DECK = """
 {includes}
+.option itl1=1000
 Vdd vdd 0 {{vdd}}
 Xref ibias vdd 0 reference
 Rref vdd ibias 100Meg
@@ -242,6 +246,9 @@ Xread col pix_sel pd vdd 0 pixel_readout
 Cline col 0 1p
 Cnext out 0 2p
 {trim}
+* Before the first row every switch is open, and at gmin 1e-18 these nodes have
+* no DC path, so the operating point gets their level.
+.ic v(col)=0.5 v(xcol.h1)=0.5 v(xcol.h2)=0.5 v(xcol.in)=0.5
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share) v(xcol.h1) v(xcol.h2) v(xcol.in)
 .control
 tran 2n {stop} 0 10n

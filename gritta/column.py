@@ -19,7 +19,7 @@ TRIM_BITS = 5
 def deck(header, netlist, source, code=16, iph_pa=0.0, pd_start=None, levels_v=(0.5, 0.5), stop=400e-6):
     """Text of the session deck. source is 'pixel' or 'driven'."""
     with open(header) as handle:
-        lines = ["* gritta column session", handle.read(), ".option reltol=1e-4"]
+        lines = ["* gritta column session", handle.read(), ".option reltol=1e-4 itl1=1000"]
     lines += [f".include {path}" for path in (
         netlist,
         os.path.join(ROOT, "spice", "column_analog.spice"),

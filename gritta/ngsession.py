@@ -20,8 +20,9 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+# A transient operating point is one that failed, whose state is not the circuit's.
 _ERROR = re.compile(r"^(stderr )?(error|fatal)\b|timestep too small|singular matrix|"
-                    r"simulation\(s\) aborted|could not find", re.I)
+                    r"simulation\(s\) aborted|could not find|transient op started", re.I)
 
 
 class Session:

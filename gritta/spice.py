@@ -53,6 +53,10 @@ def run_whole(deck, folder, raw=None, timeout=600):
            if line.lower().startswith("error") or "fatal" in line.lower()]
     if done.returncode != 0 or bad:
         raise SpiceError("ngspice failed:\n" + "\n".join(bad or text.splitlines()[-20:]))
+    # A failed operating point becomes a transient one without an error, and its
+    # state is not the circuit's.
+    if "transient op started" in text.lower():
+        raise SpiceError(f"ngspice found no operating point for {path}")
     return text
 
 

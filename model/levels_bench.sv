@@ -6,8 +6,10 @@ module levels_bench;
     localparam real PERIOD = 100.0;       // ns, 10 MHz clock
     localparam integer ROW_CYCLES = 211;  // 21.1 us, 20 us of integration
     localparam real PHASE = 500.0;        // ns into S1, where a row's level is set and read
-    localparam real TOLERANCE = 0.1e-6;   // V, fixed point of the one-row map
-    localparam integer SEARCH_ROWS = 40;
+    localparam real TOLERANCE = 1e-9;     // V, steady level
+    localparam integer SEARCH_RUNS = 60;
+    localparam real SLOPE_FACTOR = 1.6;   // of the first steps, a little above the reset device's
+    localparam real STEP_LIMIT = 0.25;    // V
 
     real iph, col, out;
     logic clk, rst_n, start;
@@ -54,62 +56,95 @@ module levels_bench;
         #(PHASE);
     endtask
 
-    // STEADY LEVEL
-    // Fixed point of the one-row map of the photodiode, bracketed and then
-    // found by regula falsi with the Illinois step, as for the transistors.
-    integer map_runs;
+    // RESET TIMING
+    // Taken from one row of the sequencer, from the phase point at its start.
+    real reset_at, reset_length;
 
-    task automatic map_gap(input real level, output real gap);
-        if (map_runs >= SEARCH_ROWS) $fatal(1, "levels_bench: no steady level within %0d rows", SEARCH_ROWS);
-        map_runs = map_runs + 1;
-        pixel.set_level(level);
-        run_row();
-        pixel.catch_up(pix_rst);
-        gap = pixel.pd - level;
+    task automatic time_reset();
+        real phase_at, rise_at;
+        phase_at = $realtime;
+        @(posedge pix_rst) rise_at = $realtime;
+        @(negedge pix_rst) reset_length = ($realtime - rise_at) * 1e-9;
+        reset_at = (rise_at - phase_at) * 1e-9;
+        @(posedge pix_sel);
+        #(PHASE);
+    endtask
+
+    // STEADY LEVEL
+    // Charge balance of the pixel's own reset and integration: the level at
+    // which the reset's charge over a row equals the row's loss, solved on the
+    // log of their ratio, bracketed and then closed by regula falsi with the
+    // Illinois rule.
+    integer search_runs;
+
+    task automatic balance_gap(input real level, output real gap);
+        real charge_in, charge_out;
+        if (search_runs >= SEARCH_RUNS) $fatal(1, "levels_bench: no steady level within %0d runs", SEARCH_RUNS);
+        search_runs = search_runs + 1;
+        pixel.row_charges(level, ROW_CYCLES * PERIOD * 1e-9, reset_at, reset_length, charge_in, charge_out);
+        if (!(charge_in > 0.0) || !(charge_out > 0.0))
+            $fatal(1, "levels_bench: no reset or no loss at %.6f V", level);
+        gap = $ln(charge_in / charge_out);
     endtask
 
     task automatic steady(output real level);
-        real low, high, point, low_gap, high_gap, point_gap, shift;
-        integer side;
-        map_runs = 0;
-        pixel.set_level(1.0);
-        run_row();
-        pixel.catch_up(pix_rst);
-        low = pixel.pd;
-        map_gap(low, low_gap);
-        if ($abs(low_gap) < TOLERANCE) begin
-            level = low;
-            return;
-        end
-        shift = (low_gap > 0.0) ? 0.02 : -0.02;
-        high = low + shift;
-        map_gap(high, high_gap);
-        while (high_gap * low_gap > 0.0) begin
-            low = high;
-            low_gap = high_gap;
-            shift = 2.0 * shift;
-            high = low + shift;
-            map_gap(high, high_gap);
-        end
-        side = 0;
+        real low, high, low_gap, high_gap, low_weight, high_weight, point, gap, move, growth, slope;
+        logic have_low, have_high;
+        integer side, last;
+        search_runs = 0;
+        have_low = 1'b0;
+        have_high = 1'b0;
+        growth = 1.0;
+        last = 0;
+        point = pixel.vdd - 0.35;
         forever begin
-            point = high - high_gap * (high - low) / (high_gap - low_gap);
-            map_gap(point, point_gap);
-            if ($abs(point_gap) < TOLERANCE || $abs(high - low) < 1e-9) begin
+            balance_gap(point, gap);
+            if (gap == 0.0) begin
                 level = point;
                 return;
             end
-            if (point_gap * high_gap < 0.0) begin
-                low = high;
-                low_gap = high_gap;
-                side = 0;
-            end else if (side == 1) begin
-                low_gap = low_gap / 2.0;
+            side = (gap > 0.0) ? 1 : -1;
+            if (side > 0) begin
+                low = point; low_gap = gap; have_low = 1'b1;
             end else begin
-                side = 1;
+                high = point; high_gap = gap; have_high = 1'b1;
             end
-            high = point;
-            high_gap = point_gap;
+            if (have_low && have_high) break;
+            growth = (side == last) ? 2.0 * growth : 1.0;
+            last = side;
+            move = gap * SLOPE_FACTOR * pixel.thermal_voltage() * growth;
+            if (move > STEP_LIMIT) move = STEP_LIMIT;
+            if (move < -STEP_LIMIT) move = -STEP_LIMIT;
+            if (point + move > pixel.vdd || point + move < 0.2)
+                $fatal(1, "levels_bench: the steady level is not bracketed between 0.2 V and vdd");
+            point = point + move;
+        end
+        low_weight = low_gap;
+        high_weight = high_gap;
+        side = 0;
+        forever begin
+            if (high - low < TOLERANCE) begin
+                level = ($abs(low_gap) < $abs(high_gap)) ? low : high;
+                return;
+            end
+            point = low - low_weight * (high - low) / (high_weight - low_weight);
+            if (point < low + 0.1 * TOLERANCE) point = low + 0.1 * TOLERANCE;
+            if (point > high - 0.1 * TOLERANCE) point = high - 0.1 * TOLERANCE;
+            balance_gap(point, gap);
+            if (gap > 0.0) begin
+                low = point; low_gap = gap; low_weight = gap;
+                if (side > 0) high_weight = high_weight / 2.0;
+                side = 1;
+            end else begin
+                high = point; high_gap = gap; high_weight = gap;
+                if (side < 0) low_weight = low_weight / 2.0;
+                side = -1;
+            end
+            slope = (high_gap - low_gap) / (high - low);
+            if ($abs(gap / slope) < TOLERANCE) begin
+                level = point;
+                return;
+            end
         end
     endtask
 
@@ -147,6 +182,7 @@ module levels_bench;
         #(2.0 * PERIOD) rst_n = 1'b1;
         @(posedge pix_sel);
         #(PHASE);
+        time_reset();
 
         level_index = 0;
         while (!$feof(levels_file)) begin
@@ -156,6 +192,10 @@ module levels_bench;
             steady(level);
 
             // NOISE OFF
+            // One row at the level first, so that the column's own memory of
+            // the last level read (the buffer input on C2) is of this one.
+            pixel.set_level(level);
+            run_row();
             pixel.set_level(level);
             low_dc = 1e9; high_dc = -1e9; low_swing = 1e9; high_swing = -1e9;
             for (row = 0; row < rows; row = row + 1) begin
@@ -170,8 +210,8 @@ module levels_bench;
             end
             spread_dc = high_dc - low_dc;
             spread_swing = high_swing - low_swing;
-            $display("level %0d iph %.4e steady_pd %.6f search_rows %0d spread_dc_uv %.3f spread_swing_uv %.3f",
-                     level_index, current, level, map_runs, spread_dc * 1e6, spread_swing * 1e6);
+            $display("level %0d iph %.4e steady_pd %.9f search_runs %0d spread_dc_uv %.3f spread_swing_uv %.3f",
+                     level_index, current, level, search_runs, spread_dc * 1e6, spread_swing * 1e6);
 
             // NOISE ON
             if (pixel_noise != 0.0 || column_noise != 0.0) begin

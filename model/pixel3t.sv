@@ -114,6 +114,10 @@ module pixel3t (
                + c_extra0 + c_extra1 * v + c_extra2 * v * v;
     endfunction
 
+    function automatic real thermal_voltage();
+        return K * (temp + 273.15) / Q;
+    endfunction
+
     function automatic real dark_current();
         return area * dark_density * $pow(2.0, (temp - 27.0) / 8.0);
     endfunction
@@ -158,24 +162,67 @@ module pixel3t (
         return count;
     endfunction
 
+    // Level after a charge is put on the node, by the midpoint of the charge law,
+    // so that the gate's two kicks cancel in charge as they do in the transistors.
+    function automatic real kick(input real v, input real charge);
+        real move;
+        move = charge / capacitance(v);
+        move = charge / capacitance(v + 0.5 * move);
+        move = charge / capacitance(v + 0.5 * move);
+        return v + move;
+    endfunction
+
     // INTEGRATION
     // The reset's current falls by e for every m UT that the photodiode rises,
-    // so a step is cut into sub-steps that move it by at most MOST.
-    task automatic advance(input real span, input logic reset_on);
-        real left, dt, slope, half, mean;
+    // so a step is cut into sub-steps that move it by at most MOST. The charge
+    // that the reset gives and the charge that the node loses are summed.
+    task automatic integrate(inout real v, input real span, input logic reset_on,
+                             inout real charge_in, inout real charge_out);
+        real left, dt, slope, half;
         left = span;
         while (left > 0.0) begin
-            slope = net_current(pd, reset_on) / capacitance(pd);
+            slope = net_current(v, reset_on) / capacitance(v);
             dt = left;
             if ($abs(slope) * dt > MOST) dt = MOST / $abs(slope);
-            half = pd + 0.5 * dt * slope;
-            pd = pd + dt * net_current(half, reset_on) / capacitance(half);
+            half = v + 0.5 * dt * slope;
+            if (reset_on) charge_in = charge_in + dt * reset_current(half);
+            charge_out = charge_out + dt * (iph + dark_current() + leak0 + leak_slope * half);
+            v = v + dt * net_current(half, reset_on) / capacitance(half);
             left = left - dt;
         end
+    endtask
+
+    // Shot noise of the photocurrent and dark current, and of the reset's own
+    // charge, whose memory of the level before it makes the soft reset's kT/2C.
+    task automatic advance(input real span, input logic reset_on);
+        real charge_in, charge_out, mean;
+        charge_in = 0.0;
+        charge_out = 0.0;
+        integrate(pd, span, reset_on, charge_in, charge_out);
         if (noise_on != 0.0) begin
             mean = (iph + dark_current()) * span / Q;
             pd = pd - (electrons(mean) - mean) * Q / capacitance(pd);
+            if (reset_on) begin
+                mean = charge_in / Q;
+                pd = pd + (electrons(mean) - mean) * Q / capacitance(pd);
+            end
         end
+    endtask
+
+    // CHARGE BALANCE
+    // One row of the charge law from level, without touching the pixel's state:
+    // the reset runs from reset_at for reset_length (s), with the gate's kicks.
+    task automatic row_charges(input real level, input real period, input real reset_at,
+                               input real reset_length, output real charge_in, output real charge_out);
+        real v;
+        v = level;
+        charge_in = 0.0;
+        charge_out = 0.0;
+        integrate(v, reset_at, 1'b0, charge_in, charge_out);
+        v = kick(v, c_gate * vdd);
+        integrate(v, reset_length, 1'b1, charge_in, charge_out);
+        v = kick(v, -c_gate * vdd);
+        integrate(v, period - reset_at - reset_length, 1'b0, charge_in, charge_out);
     endtask
 
     real last_time = 0.0;  // s, where pd was last brought up to date
@@ -186,18 +233,16 @@ module pixel3t (
     endtask
 
     // RESET GATE
-    // The charge law is brought up to each edge first, and the edge then moves
-    // the photodiode by c_gate vdd / C.
+    // The charge law is brought up to each edge first, and the edge then puts
+    // c_gate vdd on the photodiode or takes it off.
     always @(posedge rst) begin
         catch_up(1'b0);
-        pd = pd + c_gate * vdd / capacitance(pd);
+        pd = kick(pd, c_gate * vdd);
     end
 
     always @(negedge rst) begin
         catch_up(1'b1);
-        pd = pd - c_gate * vdd / capacitance(pd);
-        // soft reset noise, kT/2C
-        if (noise_on != 0.0) pd = pd + $sqrt(K * (temp + 273.15) / (2.0 * capacitance(pd))) * gaussian();
+        pd = kick(pd, -c_gate * vdd);
     end
 
     // SOURCE FOLLOWER

@@ -43,5 +43,20 @@ class Columns(unittest.TestCase):
             spice.read_columns(os.path.join(self.folder, "none.dat"), ["id"])
 
 
+class OperatingPoint(unittest.TestCase):
+    def test_transient_operating_point_fails(self):
+        # a node fed by a current into a capacitor alone has no DC solution
+        deck = ("* floating node\nI1 0 a 1n\nC1 a 0 1p\nR1 b 0 1k\nV1 b 0 1\n"
+                ".option gmin=1e-18\n.tran 1n 10n\n.print tran v(a)\n.end\n")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(spice.SpiceError, "operating point"):
+                spice.run_whole(deck, folder)
+
+    def test_sound_operating_point_passes(self):
+        deck = "* divider\nR1 a b 1k\nR2 b 0 1k\nV1 a 0 1\n.tran 1n 10n\n.print tran v(b)\n.end\n"
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIn("v(b)", spice.run_whole(deck, folder).lower())
+
+
 if __name__ == "__main__":
     unittest.main()
