@@ -137,6 +137,66 @@ def read_records(path):
     return result
 
 
+# DC LEVEL THROUGH THE RESET'S MEMORY
+# The loop of "CMOS-Based Active Pixel for Low-Light-Level Detection" (Appendix):
+# v2 = F(v1) + n2 after the reset, v1' = G(v2) + n1 after the integration, with
+# alpha = dF/dv and beta = dG/dv at the steady level, and the DC level (v1 + v2)/2
+# of one row.
+
+def _loop_slopes(alpha, beta):
+    for name, value in (("alpha", alpha), ("beta", beta)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    if not abs(alpha * beta) < 1:
+        raise MeasureError(f"alpha beta = {alpha * beta:.6g} leaves the loop without a stationary noise")
+
+
+def dc_noise_appendix(alpha, beta, integration_var, reset_var):
+    """Variance of the DC level by equation 18 of the Appendix, as printed there."""
+    _loop_slopes(alpha, beta)
+    loop = alpha ** 2 * beta ** 2
+    return 0.25 * (integration_var * (loop + alpha ** 2) + reset_var * (loop + beta ** 2)) / (1 - loop)
+
+
+def dc_noise_loop(alpha, beta, integration_var, reset_var):
+    """Stationary variance of the DC level of one row, the v1-v2 correlation kept.
+
+    var(v1) = (s1 + beta^2 s2) / (1 - alpha^2 beta^2), and v2 = alpha v1 + n2, so
+    var((v1 + v2)/2) = ((1 + alpha)^2 var(v1) + s2) / 4.
+    """
+    _loop_slopes(alpha, beta)
+    first = (integration_var + beta ** 2 * reset_var) / (1 - alpha ** 2 * beta ** 2)
+    return 0.25 * ((1 + alpha) ** 2 * first + reset_var)
+
+
+def snr_crossing(currents, dc_snr, swing_snr):
+    """Photocurrent below which the DC level's SNR exceeds the swing's.
+
+    The currents must rise. The crossing is interpolated on the log of the
+    current and of the SNR ratio at the first level where the swing catches
+    up. None means that the DC level wins at every level, and a swing that
+    wins already at the lowest level gives the lowest current.
+    """
+    currents = _values("currents", currents)
+    dc_snr = _values("dc_snr", dc_snr)
+    swing_snr = _values("swing_snr", swing_snr)
+    if not currents.size == dc_snr.size == swing_snr.size:
+        raise MeasureError("currents and SNRs differ in length")
+    if np.any(np.diff(currents) <= 0) or np.any(currents <= 0):
+        raise MeasureError("the currents must be positive and rise")
+    if np.any(dc_snr <= 0) or np.any(swing_snr <= 0):
+        raise MeasureError("an SNR is not positive")
+    ratio = np.log(dc_snr / swing_snr)
+    if ratio[0] <= 0:
+        return float(currents[0])
+    for index in range(1, ratio.size):
+        if ratio[index] <= 0:
+            low, high = np.log(currents[index - 1]), np.log(currents[index])
+            share = ratio[index - 1] / (ratio[index - 1] - ratio[index])
+            return float(np.exp(low + share * (high - low)))
+    return None
+
+
 # OFFSET EXTRACTOR
 
 @dataclasses.dataclass

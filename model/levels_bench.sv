@@ -148,6 +148,53 @@ module levels_bench;
         end
     endtask
 
+    // LAG
+    // Rows until the column's DC level, from the pixel's charge law and follower,
+    // comes within threshold of its final value after the photocurrent steps from
+    // dark to a level or back, noise off. At most cap rows are run.
+    localparam real S1_AT = 499e-9;  // s after the phase point, as run_row takes the column
+    localparam real S2_AT = 2999e-9;
+
+    task automatic pixel_dc(inout real v, output real dc);
+        real col1, col2;
+        pixel.row_map(v, ROW_CYCLES * PERIOD * 1e-9, reset_at, reset_length, S1_AT, S2_AT, col1, col2);
+        dc = 0.5 * (col1 + col2);
+    endtask
+
+    task automatic settle(input real start, input real final_level, input real threshold, input integer cap,
+                          output integer rows, output real first_dc, output real final_dc);
+        real v, dc;
+        v = final_level;
+        pixel_dc(v, final_dc);
+        v = start;
+        rows = 0;
+        forever begin
+            pixel_dc(v, dc);
+            if (rows == 0) first_dc = dc;
+            rows = rows + 1;
+            if ($abs(dc - final_dc) < threshold) return;
+            if (rows >= cap) begin
+                rows = -1;
+                return;
+            end
+        end
+    endtask
+
+    task automatic lag(input integer file, input real current, input real dark_level,
+                       input real up_threshold, input real down_threshold, input integer cap);
+        real level, first_dc, final_dc;
+        integer rows;
+        iph = current;
+        #(1.0);
+        steady(level);
+        settle(dark_level, level, up_threshold, cap, rows, first_dc, final_dc);
+        $fdisplay(file, "%.6e,up,%0d,%.9f,%.9f,%.3e", current, rows, first_dc, final_dc, up_threshold);
+        iph = 0.0;
+        #(1.0);
+        settle(level, dark_level, down_threshold, cap, rows, first_dc, final_dc);
+        $fdisplay(file, "%.6e,down,%0d,%.9f,%.9f,%.3e", current, rows, first_dc, final_dc, down_threshold);
+    endtask
+
     // NOISE SWITCH
     real pixel_noise, column_noise;
 
@@ -227,6 +274,31 @@ module levels_bench;
             level_index = level_index + 1;
         end
         $fclose(out_file);
+
+        // LAG AFTER A STEP FROM DARK
+        // Lines "current up_threshold down_threshold" of +lag=FILE, in V.
+        if ($value$plusargs("lag=%s", levels_path)) begin
+            real up_threshold, down_threshold, dark_level;
+            integer lag_file, cap;
+            if (!$value$plusargs("lag_out=%s", out_path)) $fatal(1, "levels_bench: +lag needs +lag_out=FILE");
+            if (!$value$plusargs("lag_cap=%d", cap)) cap = 100000;
+            lag_file = $fopen(levels_path, "r");
+            if (lag_file == 0) $fatal(1, "levels_bench: cannot open %0s", levels_path);
+            out_file = $fopen(out_path, "w");
+            if (out_file == 0) $fatal(1, "levels_bench: cannot write %0s", out_path);
+            $fdisplay(out_file, "photocurrent,step,rows,first_dc,final_dc,threshold");
+            set_noise(1'b0);
+            iph = 0.0;
+            #(1.0);
+            steady(dark_level);
+            while (!$feof(lag_file)) begin
+                count = $fscanf(lag_file, "%f %f %f\n", current, up_threshold, down_threshold);
+                if (count != 3) $fatal(1, "levels_bench: unreadable lag line in %0s", levels_path);
+                lag(out_file, current, dark_level, up_threshold, down_threshold, cap);
+            end
+            $fclose(lag_file);
+            $fclose(out_file);
+        end
         $display("levels_bench: %0d levels done", level_index);
         $finish;
     end

@@ -232,6 +232,24 @@ module pixel3t (
         last_time = $realtime * 1e-9;
     endtask
 
+    // One row of the charge law from v at the phase point, with the column where
+    // s1 and s2 open (s after it), without touching the pixel's state.
+    task automatic row_map(inout real v, input real period, input real reset_at, input real reset_length,
+                           input real s1_at, input real s2_at, output real col1, output real col2);
+        real charge_in, charge_out;
+        charge_in = 0.0;
+        charge_out = 0.0;
+        integrate(v, s1_at, 1'b0, charge_in, charge_out);
+        col1 = follower(v);
+        integrate(v, reset_at - s1_at, 1'b0, charge_in, charge_out);
+        v = kick(v, c_gate * vdd);
+        integrate(v, reset_length, 1'b1, charge_in, charge_out);
+        v = kick(v, -c_gate * vdd);
+        integrate(v, s2_at - reset_at - reset_length, 1'b0, charge_in, charge_out);
+        col2 = follower(v);
+        integrate(v, period - s2_at, 1'b0, charge_in, charge_out);
+    endtask
+
     // RESET GATE
     // The charge law is brought up to each edge first, and the edge then puts
     // c_gate vdd on the photodiode or takes it off.

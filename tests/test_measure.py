@@ -242,5 +242,72 @@ class Offsets(unittest.TestCase):
         self.assertIn("cut.raw", output.getvalue())
 
 
+class ResetMemory(unittest.TestCase):
+    def simulate(self, alpha, beta, integration_sigma, reset_sigma, rows=400000, seed=3):
+        generator = np.random.default_rng(seed)
+        noise1 = generator.normal(0.0, integration_sigma, rows)
+        noise2 = generator.normal(0.0, reset_sigma, rows)
+        v1 = np.empty(rows)
+        v2 = np.empty(rows)
+        level = 0.0
+        for row in range(rows):
+            v1[row] = level
+            v2[row] = alpha * level + noise2[row]
+            level = beta * v2[row] + noise1[row]
+        dc = 0.5 * (v1 + v2)
+        return float(np.var(dc[1000:]))
+
+    def test_loop_against_a_simulated_loop(self):
+        for alpha, beta, s1, s2 in ((0.9, 0.98, 100e-6, 300e-6), (0.3, 0.95, 200e-6, 100e-6)):
+            expected = self.simulate(alpha, beta, s1, s2)
+            value = measure.dc_noise_loop(alpha, beta, s1 ** 2, s2 ** 2)
+            self.assertAlmostEqual(value / expected, 1.0, delta=0.03)
+
+    def test_known_values(self):
+        # alpha = beta = 0: each row holds its own two draws
+        self.assertAlmostEqual(measure.dc_noise_loop(0.0, 0.0, 4.0, 16.0), 5.0, places=12)
+        self.assertAlmostEqual(measure.dc_noise_appendix(0.0, 0.0, 4.0, 16.0), 0.0, places=12)
+        # alpha = 0.5, beta = 1: alpha^2 beta^2 = 0.25, (0.25 + 0.25) 4 and (0.25 + 1) 16, over 0.75 and 4
+        self.assertAlmostEqual(measure.dc_noise_appendix(0.5, 1.0, 4.0, 16.0), (2.0 + 20.0) / 0.75 / 4, places=12)
+
+    def test_memory_raises_the_noise(self):
+        near = measure.dc_noise_loop(0.99, 0.999, 1e-8, 1e-8)
+        far = measure.dc_noise_loop(0.5, 0.999, 1e-8, 1e-8)
+        self.assertGreater(near, 20 * far)
+        self.assertGreater(measure.dc_noise_appendix(0.99, 0.999, 1e-8, 1e-8),
+                           measure.dc_noise_appendix(0.5, 0.999, 1e-8, 1e-8))
+
+    def test_unstable_or_garbled_loop_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.dc_noise_loop(1.0, 1.0, 1e-8, 1e-8)
+        with self.assertRaises(measure.MeasureError):
+            measure.dc_noise_appendix(float("nan"), 1.0, 1e-8, 1e-8)
+
+
+class Crossing(unittest.TestCase):
+    currents = [1e-15, 1e-14, 1e-13, 1e-12]
+
+    def test_known_crossing(self):
+        # the ratio falls by e per decade from e^1.5, so it crosses 1.5 decades up
+        dc = [math.exp(1.5 - index) for index in range(4)]
+        found = measure.snr_crossing(self.currents, dc, [1.0] * 4)
+        self.assertAlmostEqual(math.log10(found), -15 + 1.5, places=9)
+
+    def test_swapped_outputs(self):
+        dc = [math.exp(1.5 - index) for index in range(4)]
+        self.assertEqual(measure.snr_crossing(self.currents, [1.0] * 4, dc), 1e-15)
+
+    def test_dc_level_wins_everywhere(self):
+        self.assertIsNone(measure.snr_crossing(self.currents, [10.0] * 4, [1.0] * 4))
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.snr_crossing(self.currents[::-1], [1.0] * 4, [1.0] * 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.snr_crossing(self.currents, [1.0] * 3, [1.0] * 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.snr_crossing(self.currents, [1.0, 0.0, 1.0, 1.0], [1.0] * 4)
+
+
 if __name__ == "__main__":
     unittest.main()

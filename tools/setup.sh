@@ -11,7 +11,7 @@ if ((${#missing[@]})); then
     apt-get install -y --no-install-recommends "${missing[@]}"
 fi
 
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy gdstk
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy gdstk matplotlib
 
 # Tools of the machine image, which no registry serves
 for tool in ngspice yosys openroad signoff magic netgen klayout; do
