@@ -81,7 +81,8 @@ def corner_records(corner, work):
     """Every figure of one corner, as a list of per-level dicts and a summary dict."""
     folder = os.path.join(work, corner)
     simulation = os.path.join(folder, "model")
-    command = ["signoff", "sim", "signoff/gritta.toml", "model", "--corner", corner, "--out", simulation]
+    command = ["signoff", "sim", "signoff/gritta.toml", "model", "--corner", corner,
+               "--out", os.path.relpath(simulation, ROOT)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"records: the model bench failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

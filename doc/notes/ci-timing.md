@@ -45,3 +45,7 @@ With the drawn core, `.ci/run` on a clean clone with an empty HOME took 20 min 2
 ## With the model, the logic bench and the flow
 
 `.ci/run` on a clean clone of commit 09b6ee2 with an empty HOME took 26 min 12 s of wall time on 8 cores (22:14:26 to 22:40:38 by the shell's clock). In signoff/gritta.toml the spec group took 1297 s and the four planted faults 100 s, and core and crossings took about 3 min together. The model bench takes about 55 s a corner on its own (`signoff sim signoff/gritta.toml model`), the flow 70 to 80 s on two threads and the rtl bench 2 s, so the readout still sets the length and the new benches add about 2 min to the spec group. The run of commit 3b70568 before it took 25 min 23 s and failed in the flow (doc/notes/sequencer-flow.md). The next run, on commit d19e2e3, which changed only documents, exited 0 in 23 min 32 s (22:44:09 to 23:07:41) with the same figures in spec/values.csv.
+
+## Steady levels by charge balance
+
+The model bench now takes the transistors' steady levels from the charge balance of gritta/steady.py (9 searches of 2 to 5 s), runs the plain decks' search once and the row-by-row transient at four levels as a check. `signoff sim -j 1 signoff/gritta.toml model --corner ff_hot` took 72 s at commit f838a63 on a machine shared with other runs, against about 55 s before. No whole CI run was made with it.
