@@ -16,22 +16,24 @@ Xref1 ibias1 vdd 0 reference
 Rref1 vdd ibias1 100Meg
 Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_analog
 Vfloat1 held1 0 {vdd-1.0}
-Rfloat1 held1 xtrack.h2 1e15 noisy=0
+Lfloat1 held1 xtrack.h2 1e15
 Cline1 col1 0 1p
 Cnext1 out1 0 2p
 
 * READ: C1 through the selector, s1 open
-* The held node is set by a noiseless resistor, so the switch's kT/C on C1 is
-* counted once, in the track deck. The sampling gate sits at vss here, as in hold.
-* The resistors put the held nodes' corner near 0.2 mHz, far below the 1 Hz at
-* which the DC level's noise starts, and give the open C2 a DC level at gmin 1e-18.
+* The held node is set from a source, so the switch's kT/C on C1 is counted once,
+* in the track deck. The sampling gate sits at vss here, as in hold.
+* The held nodes get their level from a source through 1e15 H, a short at DC and
+* an open above the 5 mHz at which it resonates with 1 pF, far below the 1 Hz at
+* which the DC level's noise starts. A resistor large enough for that lets the
+* off switches' leakage pull a held node to 0.07 V at gmin 1e-18.
 Vcol2 col2 0 {vdd-1.0} AC 1
 Xref2 ibias2 vdd 0 reference
 Rref2 vdd ibias2 100Meg
 Xread col2 out2 ibias2 off off off on off off off off off off on vdd 0 column_analog
 Vheld2 held2 0 {vdd-1.0}
-Rheld2 held2 xread.h1 1e15 noisy=0
-Rfloat2 held2 xread.h2 1e15 noisy=0
+Lheld2 held2 xread.h1 1e15
+Lfloat2 held2 xread.h2 1e15
 Cnext2 out2 0 2p
 
 * SHARED READ: C2 through the selector with the share switch closed, s1 and s2 open
@@ -41,7 +43,7 @@ Xref3 ibias3 vdd 0 reference
 Rref3 vdd ibias3 100Meg
 Xshare col3 out3 ibias3 off off on off on off off off off off on vdd 0 column_analog
 Vheld3 held3 0 {vdd-1.0}
-Rheld3 held3 xshare.h1 1e15 noisy=0
+Lheld3 held3 xshare.h1 1e15
 Cnext3 out3 0 2p
 
 .control

@@ -38,3 +38,15 @@ Floating the held node did not give the 197 uV that removing the double count al
 | read total | 117.2 uV | 130.0 uV |
 
 The bias-line noise moves the pair's source, and through the pair's gate capacitance it moves a held node that is no longer tied to a low impedance. The closed switch had hidden this term. With the decks as they are now, `signoff sim signoff/gritta.toml noise --corner tt` gives read 130.2 uV, shared read 121.2 uV, swing 230.2 uV and DC level 139.1 uV, against the 300 uV limit. The 200 uV stretch on the swing is missed by more than before. Filtering the bias line to the buffer tail is the next step for the stretch row.
+
+## DC level from 1 Hz
+
+The DC level has no correlated double sampling, so its noise is now integrated from 1 Hz rather than 10 kHz, and the swing keeps its weighting, which takes out slow noise. The held nodes are set through 1e15 H (doc/notes/operating-point-gmin.md). `signoff sim signoff/gritta.toml noise` gives:
+
+| Corner | DC level from 1 Hz | DC level from 10 kHz | Swing | Read | Shared read |
+|---|---|---|---|---|---|
+| tt | 139.7 uV | 136.9 uV | 224.5 uV | 128.1 uV | 121.3 uV |
+| ss_cold | 126.5 uV | 123.9 uV | 198.9 uV | 114.7 uV | 111.4 uV |
+| ff_hot | 157.8 uV | 154.9 uV | 259.5 uV | 147.2 uV | 135.1 uV |
+
+The band from 1 Hz to 10 kHz adds 28 uV in quadrature at tt, the flicker noise of the buffer and the column load. noise_dc (at most 300 uV at tt) holds at 139.7 uV. The deck prints the 10 kHz figure as dc_10k_uv beside dc_uv.
