@@ -514,16 +514,14 @@ def two_rows(start, iph_pa, folder, netlist, header):
                   float(np.interp(PERIOD + S2_OPEN, time, pd)))
 
 
-def transient_level(iph_pa, folder, netlist, header, start, slope, tolerance=20e-6, limit=8):
-    """Steady state of the row-by-row transient map, searched from near start.
+def settle_map(run, start, slope, tolerance=20e-6, limit=8):
+    """The run of a two-row map whose second row repeats itself, searched from start.
 
-    slope is the one-row map's slope (alpha beta). A run whose second row
-    starts at before and ends at after is off the map's fixed point by
-    slope (after - before) / (1 - slope) at its end. The start is moved by
-    secant steps until that is below tolerance. Returns the last MapRun, whose
-    after and reset are the transient's steady level and level after reset.
+    run(level) returns a MapRun. slope is the one-row map's slope (alpha beta).
+    A run whose second row starts at before and ends at after is off the map's
+    fixed point by slope (after - before) / (1 - slope) at its end. The start is
+    moved by secant steps until that is below tolerance.
     """
-    os.makedirs(folder, exist_ok=True)
     if not 0 <= slope < 1:
         raise SteadyError(f"a one-row map of slope {slope:.4g} has no stable fixed point")
     runs = []
@@ -531,7 +529,7 @@ def transient_level(iph_pa, folder, netlist, header, start, slope, tolerance=20e
     while True:
         if len(runs) >= limit:
             raise SteadyError(f"the transient map did not settle within {limit} runs")
-        runs.append(two_rows(level_now, iph_pa, os.path.join(folder, f"rows_{len(runs):02d}"), netlist, header))
+        runs.append(run(level_now))
         found = runs[-1]
         gap = found.after - found.before
         if slope * abs(gap) / (1 - slope) < tolerance:
@@ -543,3 +541,16 @@ def transient_level(iph_pa, folder, netlist, header, start, slope, tolerance=20e
         else:
             move = gap / (slope * (1 - slope))
         level_now += max(-0.02, min(0.02, move))
+
+
+def transient_level(iph_pa, folder, netlist, header, start, slope, tolerance=20e-6, limit=8):
+    """Steady state of the row-by-row transient map near start: its after and reset
+    are the transient's steady level and level after the reset."""
+    os.makedirs(folder, exist_ok=True)
+    count = [0]
+
+    def run(level_now):
+        count[0] += 1
+        return two_rows(level_now, iph_pa, os.path.join(folder, f"rows_{count[0]:02d}"), netlist, header)
+
+    return settle_map(run, start, slope, tolerance, limit)

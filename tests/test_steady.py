@@ -173,6 +173,38 @@ class Slopes(unittest.TestCase):
         self.assertAlmostEqual(leaky, 0.9 * beta, delta=1e-9)
 
 
+class TransientMap(unittest.TestCase):
+    def linear(self, slope, fixed=1.3, residual=0.0, calls=None):
+        """Two-row runs of a linear one-row map: the first row from the start, the second in its running state."""
+        def run(start):
+            if calls is not None:
+                calls.append(start)
+            before = fixed + slope * (start - fixed) + residual
+            after = fixed + slope * (before - fixed)
+            return steady.MapRun(start, before, after, after + 0.01)
+        return run
+
+    def test_dim_map_settles_on_its_fixed_point(self):
+        for start in (1.29, 1.31):
+            found = steady.settle_map(self.linear(0.93), start, 0.93, tolerance=1e-6)
+            self.assertAlmostEqual(found.after, 1.3, delta=2e-6)
+            self.assertAlmostEqual(found.before, found.after, delta=1e-6)
+
+    def test_bright_map_takes_one_run(self):
+        calls = []
+        found = steady.settle_map(self.linear(0.001, residual=-30e-6, calls=calls), 1.0, 0.001)
+        self.assertEqual(len(calls), 1)
+        self.assertAlmostEqual(found.after, 1.3, delta=1e-6)
+
+    def test_wrong_slope_and_run_limit(self):
+        with self.assertRaises(steady.SteadyError):
+            steady.settle_map(self.linear(0.5), 1.2, 1.0)
+        calls = []
+        with self.assertRaises(steady.SteadyError):
+            steady.settle_map(self.linear(0.999, calls=calls), 1.0, 0.999, tolerance=1e-12, limit=3)
+        self.assertEqual(len(calls), 3)
+
+
 class Files(unittest.TestCase):
     def test_follower_source_of_the_bench_pixel(self):
         self.assertEqual(steady.follower_source(), "xread.src")
