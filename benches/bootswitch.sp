@@ -48,6 +48,8 @@ Xselector hold hold buffer_in rd1 0 vdd 0 selector
 Cbuffer buffer_in 0 5f $ buffer input estimate
 
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 save v(col) v(hold) v(clk) v(vdd) v(vss) i(vprobe) v(xboot.gate) v(xboot.top) v(xboot.bottom) v(xboot.pgate)
 + v(xboot.clkn) v(xboot.clkf) v(xboot.delay1) v(xboot.delay2) v(xboot.clkb)

@@ -52,7 +52,16 @@ Xselector h1 h2 in rd1 rd2 vdd 0 selector
 Xbuffer in out out ib_buf trim_low trim_low trim_low trim_low trim_high vdd 0 buffer
 Cnext out 0 2p
 
+* START
+* The hold nodes and the buffer input float until the first switch closes, so
+* the operating point is given them. Started from a part-settled state, the
+* buffer's bias filters would still move during the first hold and pull C2
+* through the input pair's capacitance.
+.ic v(h1)=0.2 v(h2)=0.2 v(in)=0.2
+
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 save v(h1) v(h2) v(col)
 tran 2n 78.5u
 

@@ -27,6 +27,8 @@ Cnext out 0 2p
 Vdark dark 0 {dark_col}
 
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 save v(in) v(out) v(dark) i(vsupply)
 dc Vin 0.05 1.4 0.005

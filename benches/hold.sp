@@ -20,7 +20,13 @@ Vshare share 0 0
 
 Xcore col h1 h2 s1 s2 share vdd 0 sampling_core
 
+* The hold nodes float until the switches first close, so the operating point
+* is given them.
+.ic v(h1)={held} v(h2)={held}
+
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 save v(h1) v(h2) v(col)
 tran 2n 46u
 

@@ -52,6 +52,8 @@ Cwire_out_full out_full 0 20f
 Cnext_full out_full 0 2p
 
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 save v(out) v(out_full)
 tran 2n 9.1u 0 2n

@@ -23,6 +23,8 @@ Crst pix_rst 0 5f
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .tran 2n 70u 0 100n
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 run
 write rows.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)

@@ -36,6 +36,8 @@ Vinject_high inn_high out_high 0 ac 1
 Cnext_high out_high 0 2p
 
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 save v(out_low) v(inn_low) v(out_high) v(inn_high)
 ac dec 40 1 1g

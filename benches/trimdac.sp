@@ -29,22 +29,31 @@ Xbuf in out out ib trim0 trim1 trim2 trim3 trim4 vdd 0 buffer
 Cnext out 0 2p
 
 .control
+* A failed operating point must fail the bench. The transient fallback is
+* turned off, because it would hand back a part-settled state as if it were
+* one, and each code is read only from the plot that its own op made.
+optran 1 1 1 0 10u 0
 let offset = vector(32)
 let found = vector(32) * 0
 let k = 0
 while k < 32
   alterparam code = $&k
   reset
+  destroy all
   op
+  let found[k] = length(v(out)) * length(v(in))
   let offset[k] = (v(out) - v(in)) * 1000
-  let found[k] = 1
-  destroy op1
   let k = k + 1
 end
 
-* Every code must have produced its operating point.
+let k = 0
+while k < 32
+  if found[k] < 1
+    echo "trimdac: no operating point at code $&k"
+  end
+  let k = k + 1
+end
 if mean(found) < 1
-  echo "trimdac: missing operating points"
   quit 1
 end
 
