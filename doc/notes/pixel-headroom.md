@@ -28,3 +28,61 @@ The column after a bright reset is set by where the soft reset stops. The reset 
 - The first factor of 2.4 gives the 23 mV that the law predicts. Beyond it the gain stops, because the reset gate's overlap capacitance kicks the photodiode down when pix_rst falls, by as much as the wider channel gains. At 4 um the kick wins.
 - Closing the row needs 57 mV, about a factor of 7 in I0, and the kick of such a device takes back more than it gives. The other handles are fixed: the reset device is nfet_01v8_lvt, the supply is 1.71 V at ss_cold, the reset lasts 1 us in the sequencer's row, the reset must stay soft for the DC level, and a reset gate above vdd would put more than 1.95 V across the device's gate and bulk.
 - The best figure of the three attempts is floor_v = 0.167 V (reset device 2 um). We kept the drawn 0.42 um, because 24 mV does not close the row and a new pixel would move the steady level of every bench. The row stays in signoff/pending with these records. What the bench pixel really does at 150 pA is held by the row pixel_v1_floor (v1 at least 0.2 V at ss_cold), which is met.
+
+## Fourth attempt: select on the drain side, reset width, follower length and width
+
+The handles not tried before were taken alone and together: the select device moved to the follower's drain side (the column is then the follower's source), the reset device at 1 um, and the follower's length. The follower's width, tried alone in the first attempt, was added to the combinations. Every candidate keeps the ports of pixel3t, pixel_readout and pixel_reset and their nfet_01v8_lvt devices with junction areas.
+
+The figures come from the pixel bench decks that `signoff sim signoff/gritta.toml pixel --corner tt,ss_cold,ff_hot` wrote at commit 9dd413d, run by hand with pixel_reset and pixel_readout replaced and a few measures added. The photodiode capacitance is the 150 pA charge over the fall of the photodiode from 28 us to 42 us of the second bright row, while the pixel is deselected, so it is the capacitance that sets the conversion gain. The follower gain is the column swing over the photodiode swing of that row. All figures are at ss_cold (ss, 1.71 V, -20 C).
+
+| Candidate | floor_v | v1 (col_s1_v) | column swing | follower gain | photodiode capacitance |
+|---|---|---|---|---|---|
+| drawn: reset 0.42 um, follower 4/0.15 um, select 8 um on the source side | 0.145 V | 0.236 V | 0.210 V | 0.863 | 13.5 fF |
+| select on the drain side | 0.113 V | 0.206 V | 0.207 V | 0.856 | 14.5 fF |
+| reset 1 um | 0.169 V | 0.264 V | 0.205 V | 0.865 | 13.9 fF |
+| follower L 0.25 um | 0.133 V | 0.232 V | 0.201 V | 0.860 | 14.1 fF |
+| follower L 0.5 um | 0.143 V | 0.255 V | 0.188 V | 0.860 | 15.8 fF |
+| drain side, reset 1 um | 0.136 V | 0.234 V | 0.203 V | 0.858 | 14.9 fF |
+| reset 1 um, follower L 0.5 um | 0.168 V | 0.284 V | 0.184 V | 0.862 | 16.1 fF |
+| drain side, reset 1 um, follower L 0.5 um | 0.162 V | 0.279 V | 0.183 V | 0.860 | 22.3 fF |
+| reset 1 um, follower W 6 um | 0.191 V | 0.300 V | 0.191 V | 0.866 | 15.6 fF |
+| reset 1 um, follower W 8 um | 0.202 V | 0.323 V | 0.179 V | 0.866 | 17.5 fF |
+| reset 1 um, follower W 10 um | 0.210 V | 0.342 V | 0.168 V | 0.866 | 19.5 fF |
+| reset 2 um, follower W 8 um | 0.208 V | 0.336 V | 0.172 V | 0.867 | 18.2 fF |
+| reset 1 um, follower W 8 um, L 0.5 um | 0.204 V | 0.354 V | 0.150 V | 0.863 | 22.7 fF |
+| drain side, reset 1 um, follower W 8 um, L 0.5 um | 0.197 V | 0.348 V | 0.149 V | 0.862 | 32.3 fF |
+
+- The select device on the drain side costs 32 mV. The source-side select drops only 0.8 mV at 5 uA (the follower's source against the column after the bright reset), so there was little to win. On the drain side the select device is itself a follower, and it holds the follower's drain near 1.0 V instead of vdd. The follower's VDS falls from 1.27 to 0.59 V, and its drain-induced barrier lowering is lost, so the column sits lower.
+- The reset device at 1 um gives the 23 mV of the third attempt, and at 2 um a few millivolts more.
+- A longer follower at the same width lowers the column (L 0.25 um) or leaves it (L 0.5 um), because the shortest channel has the lowest threshold, and it adds gate capacitance.
+- The follower's width is the handle that lifts the column after the reset: about 21 mV for each doubling near weak inversion. Its gate adds about 2 fF per 2 um to the deselected photodiode node, so the conversion gain falls.
+
+The row is met by reset 1 um with follower W 8 um (0.202 V), and with more margin by W 10 um (0.210 V) or reset 2 um with W 8 um (0.208 V). The same two candidates run through signoff on copies of the tree of commit 29c9d3f with only benches/pixel3t.spice changed (`signoff sim signoff/gritta.toml pixel --corner tt,ss_cold,ff_hot`) give:
+
+| Candidate | pixel_swing_floor, ss_cold | pixel_v1_floor, ss_cold | pixel_v1_floor_crossings, worst | photodiode leakage, 85 C |
+|---|---|---|---|---|
+| drawn | 0.1454 V | 0.2358 V | 0.2358 V (ss, -20 C, 1.71 V) | 0.29 pA |
+| reset 1 um, follower W 8 um | 0.2021 V | 0.3232 V | 0.3232 V (ss, -20 C, 1.71 V) | 0.54 pA |
+| reset 1 um, follower W 10 um | 0.2102 V | 0.3422 V | 0.3422 V (ss, -20 C, 1.71 V) | 0.54 pA |
+
+Over the crossings of supply and temperature at ss, floor_v of reset 1 um with W 8 um is 0.202, 0.359, 0.404 and 0.563 V (hand runs above).
+
+### What else moves
+
+A wider follower raises every column level, so the dark steady column comes nearer the top of the buffer's input range. The dark steady level was found with the charge-balance search of gritta/steady.py (commit c54dd51) on copies with each candidate pixel, and the top of the buffer's range from copies of the follower deck without the dark-level search (follower.top_v, which does not depend on the pixel). The headroom is the top less the dark steady column. Worst over the corners and crossings that the search solved:
+
+| Candidate | dark steady column, ff, -20 C, 1.71 V | follower headroom there | photodiode capacitance, selected, ss_cold dark level |
+|---|---|---|---|
+| drawn | 0.914 V | 0.191 V | 11.5 fF |
+| select on the drain side | 0.872 V | 0.233 V | 11.6 fF |
+| reset 1 um, follower W 8 um | 0.963 V | 0.142 V | 13.6 fF |
+| reset 1 um, follower W 10 um | 0.971 V | 0.134 V | 14.6 fF |
+| reset 2 um, follower W 8 um | 0.956 V | 0.149 V | 14.3 fF |
+
+- follower_headroom stays above 0.1 V for every candidate, with 34 to 91 mV of margin left.
+- The search failed at some crossings (for the drawn pixel at ff, -20 C, 1.89 V, for W 10 um at ff_hot, a transient step too small on the photodiode model), so those points are missing from the worst case. ff_hot's top of range is the end of the follower sweep (1.4 V), so its headroom is a lower bound.
+- The follower's gain barely moves (0.863 to 0.866). The cost is conversion gain: the 150 pA row swings 15% less on the column with W 8 um and 20% less with W 10 um, and the dimmest rows lose signal in the same ratio against the column's own noise.
+
+### Outcome
+
+Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom at 0.142 V or more where the search solved, and costs 4 fF on the deselected photodiode node. The pixel was not changed, because a new pixel moves the steady level of every bench. The change belongs on the main line together with a full run, and until then pixel_swing_floor stays listed with its best figure of 0.202 V.
