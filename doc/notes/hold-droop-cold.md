@@ -11,7 +11,7 @@ The bench started the buffer at a rail. The hold nodes and the buffer input floa
 
 Either way the buffer's slow internal nodes (the cascode bias on its 2 pF MIM, the class-AB gate filter, the tail) were far from their working levels, and they were still settling during the first hold. Over that hold at ff, -20 C, 1.71 V the class-AB gate moved 17.6 mV, the cascode 6 mV and the tail 2.5 mV, and C2 followed through the input pair's capacitance by 1.0 mV. C1, held apart from the buffer, moved 0.6 uV. With the input started inside its range the same deck gave 7 uV.
 
-A smaller part remained after that fix. When rd2 closes, the buffer input steps by the 0.3 V between the two held levels, and the buffer's first stage settles for about 2 us after s2 opens. The window began 0.5 us after s2 opened, so C2 carried that settling (16 to 55 uV), which was largest at ss.
+A smaller part remained after that fix. When rd2 closes, the buffer input steps by the 0.3 V between the two held levels, and the buffer's first stage settles for about 2 us after s2 opens. The window began 0.5 us after s2 opened, so C2 carried that settling, 6 to 55 uV over the corners and crossings.
 
 ## Fix
 
