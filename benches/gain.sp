@@ -19,6 +19,10 @@ Cnext out 0 2p
 Cpix pix_sel 0 5f
 Crst pix_rst 0 5f
 
+* The hold nodes and the buffer input float until the first switch closes, so
+* the operating point is given them.
+.ic v(xcol.h1)={dark_col} v(xcol.h2)={dark_col} v(xcol.in)={dark_col}
+
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .tran 2n 28u 0 100n
 .control
