@@ -59,8 +59,8 @@ Before is the CI run of commit 09b6ee2 (gmin 1 pS, core extracted), as the READM
 
 - The bootswitch leakage now follows temperature and, weakly, process: at 85 C it is 0.530, 0.533 and 0.554 pA at ss, tt and ff, at 27 C 1.2 fA, and at -20 C 2 to 5 aA, at the limit of what the 20 us transient resolves. Like the photodiode's, it is set by junction reverse current, which the kit does not move with the MOS corner.
 - Hold droop follows process and temperature as well (doc/notes/hold-droop-cold.md).
-- Without gmin's drain the dark steady level rises, most at cold corners, where the dark current is smallest. The dark steady column at ff, -20 C, 1.71 V is now 0.914 V, and follower_headroom there falls from 0.334 V to 0.191 V, still above 0.1 V. sharing_input_capacitance at the same crossing rises to 4.95 fF, because its rows sit at that higher dark level, nearer the top of the buffer's input range.
-- The pixel rows move by less than 1.5 mV. Their bright rows are far above any leakage.
+- Without gmin's drain the dark steady level rises, most at cold corners, where the dark current is smallest. The dark steady column at ff, -20 C, 1.71 V is now 0.914 V, and the worst follower_headroom_crossings at ff falls from 0.3345 V to 0.191 V there, still above 0.1 V. sharing_input_capacitance at the same crossing rises to 4.95 fF, because its rows sit at that higher dark level, nearer the top of the buffer's input range.
+- The pixel rows move by less than 2 mV. Their bright rows are far above any leakage.
 
 signoff/crossings.toml, which the README reports only as met, gives at commit 3db4765 (`signoff sim signoff/crossings.toml trimdac follower settle stability sharing gain droop bootswitch pixel -j 3`), ss_cold_rclow / ff_hot_rchigh:
 
