@@ -81,8 +81,9 @@ A wider follower raises every column level, so the dark steady column comes near
 
 - follower_headroom stays above 0.1 V for every candidate, with 34 to 91 mV of margin left.
 - The search failed at some crossings (for the drawn pixel at ff, -20 C, 1.89 V, for W 10 um at ff_hot, a transient step too small on the photodiode model), so those points are missing from the worst case. ff_hot's top of range is the end of the follower sweep (1.4 V), so its headroom is a lower bound.
+- The follower bench itself, with the plain decks' charge-balance search, was then run on copies of the tree of commit 4463b0f with only benches/pixel3t.spice changed (`signoff sim signoff/gritta.toml follower --corner tt,ss_cold,ff_hot -j 3`). follower_headroom_crossings is worst at ff, -20 C, 1.71 V: 0.1909 V for the drawn pixel (commit bd8411b), 0.1411 V with reset 1 um and follower W 8 um, and 0.1331 V with W 10 um. follower_bottom is 0.15 V at ff_hot in all three.
 - The follower's gain barely moves (0.863 to 0.866). The cost is conversion gain: the 150 pA row swings 15% less on the column with W 8 um and 20% less with W 10 um, and the dimmest rows lose signal in the same ratio against the column's own noise.
 
 ### Outcome
 
-Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom at 0.142 V or more where the search solved, and costs 4 fF on the deselected photodiode node. The pixel was not changed, because a new pixel moves the steady level of every bench. The change belongs on the main line together with a full run, and until then pixel_swing_floor stays listed with its best figure of 0.202 V.
+Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom_crossings at 0.141 V or more in the follower bench, and costs 4 fF on the deselected photodiode node. The pixel was not changed, because a new pixel moves the steady level of every bench. The change belongs on the main line together with a full run, and until then pixel_swing_floor stays listed with its best figure of 0.202 V.
