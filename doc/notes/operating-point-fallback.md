@@ -10,14 +10,17 @@ We found it in these benches, at gmin = 1e-18 and before the fix (hand runs of t
 | droop | every run | h1, h2 and the buffer input before the first switch closes |
 | hold (signoff/core.toml) | ss_cold | h1 and h2 before the switches close |
 | trimdac | none | none, every code converges by gmin stepping |
+| sharing, gain | every run at -20 C, found with the fallback off (commit bd8411b) | h1, h2 and the buffer input before the first switch closes |
 
 In the droop bench the fallback was not harmless: the buffer's bias filters were still settling when the first hold began (doc/notes/hold-droop-cold.md).
 
 ## Fix
 
 - Every short bench (pixel, droop, bootswitch, trimdac, hold, and the decks that include benches/steady.control) turns the fallback off with `optran 1 1 1 0 10u 0` at the top of its control block. Newton iteration, gmin stepping and source stepping stay on, and an operating point that none of them finds ends the run with ngspice's error, which voids the run.
-- The nodes that float at t = 0 get their start from `.ic`: the column and follower source in the pixel bench, h1, h2 and the buffer input in the droop bench, and h1 and h2 in the hold bench. The pixel bench's photodiode starts where its own dark current leaves it.
+- The nodes that float at t = 0 get their start from `.ic`: the column and follower source in the pixel bench, h1, h2 and the buffer input in the droop, gain and sharing benches, and h1 and h2 in the hold bench. The pixel bench's photodiode starts where its own dark current leaves it.
 - The pixel bench's leakage fixture selects its second pixel into a held column, because a deselected follower's source also floats on femtoamperes.
+
+With these changes no run of the short benches at tt, ss_cold, ff_hot and their crossings, nor at the two corners of signoff/crossings.toml, took the fallback or failed (commit 3db4765). A copy of the pixel deck without its `.ic` line fails at ss, -20 C, 1.71 V with "The operating point could not be simulated successfully", and every pixel row reads not measured.
 
 ## Trim DAC deck
 
