@@ -7,7 +7,7 @@ We found it in these benches, at gmin = 1e-18 and before the fix (hand runs of t
 | Bench | Runs with the fallback | Floating nodes |
 |---|---|---|
 | pixel | 6 of 13 (every run at -20 C) | column and follower source before the first row |
-| droop | every run | h1, h2 and the buffer input before the first switch closes |
+| droop | 8 of 13 (every run at -20 C, and every run at ff) | h1, h2 and the buffer input before the first switch closes |
 | hold (signoff/core.toml) | ss_cold | h1 and h2 before the switches close |
 | trimdac | none | none, every code converges by gmin stepping |
 | sharing, gain | every run at -20 C, found with the fallback off (commit bd8411b) | h1, h2 and the buffer input before the first switch closes |
@@ -26,7 +26,7 @@ With these changes no run of the short benches at tt, ss_cold, ff_hot and their 
 
 The deck set `found[k] = 1` after every code's `op`, so its check could not fail. It now deletes every plot before each `op`, turns the fallback off, and sets `found[k]` to the product of the lengths of v(out) and v(in) in the plot that the op made. A failed op leaves that plot empty, the assignment fails, `found[k]` stays 0, and the deck prints the code and quits with an error.
 
-A copy of the deck in /tmp with one deliberate fault, a node whose only DC path a B source removes at code 17, was run through a copy of signoff/crossings.toml at ss_cold_rclow (`signoff sim CONFIG trimdac --corner ss_cold_rclow`, commit 9dd413d):
+An uncommitted copy of the deck with one deliberate fault, a node whose only DC path a B source removes at code 17, was run through a copy of signoff/crossings.toml at ss_cold_rclow (`signoff sim CONFIG trimdac --corner ss_cold_rclow`, commit 9dd413d):
 
 | Deck | Result |
 |---|---|
