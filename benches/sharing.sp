@@ -20,9 +20,15 @@ Cnext out 0 2p
 Cpix pix_sel 0 5f
 Crst pix_rst 0 5f
 
+* The hold nodes and the buffer input float until the first switch closes, so
+* the operating point is given them.
+.ic v(xcol.h1)={dark_col} v(xcol.h2)={dark_col} v(xcol.in)={dark_col}
+
 .save v(col) v(out) v(s1) v(s2) v(rd1) v(share)
 .tran 2n 70u 0 100n
 .control
+* A failed operating point must fail the run, so the transient fallback is off.
+optran 1 1 1 0 10u 0
 .include benches/steady.control
 run
 write rows.raw v(col) v(out) v(s1) v(s2) v(rd1) v(share)
