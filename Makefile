@@ -65,7 +65,7 @@ check: unit rtl layout
 	$(MAKE) -j2 sequencer-check signoff
 
 # MAIN JOB
-readout: rtl
+readout: rtl layout
 	$(SIGNOFF) sim $(CONFIG) readout --corner tt
 
 # MODEL AND LOW-LIGHT RECORDS

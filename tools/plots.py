@@ -47,32 +47,31 @@ def need(found, name, path):
 
 # DC LEVEL AND SWING
 def plot_levels(run, out):
-    readout_log = os.path.join(run, "spec", "readout", "tt", "post.log")
+    readout_log = os.path.join(run, "spec", "readout", "tt", "command.log")
     model_log = os.path.join(run, "spec", "model", "tt", "command.log")
     readout, model = figures(readout_log), figures(model_log)
     current = np.array(LEVELS_PA) * 1e-12
-    readout_dc = [need(readout, f"row{index}_dc", readout_log) for index in range(1, 9)]
-    readout_swing = [(need(readout, f"row{index}_v2", readout_log) - need(readout, f"row{index}_v1", readout_log)) * 1e3
-                     for index in range(1, 9)]
+    readout_dc = [need(readout, f"level{index}_dc", readout_log) for index in range(8)]
+    readout_swing = [need(readout, f"level{index}_swing_mv", readout_log) for index in range(8)]
     bench_dc = [need(model, f"level{index}_dc_transistors_v", model_log) for index in range(8)]
     model_dc = [need(model, f"level{index}_dc_model_v", model_log) for index in range(8)]
     bench_swing = [need(model, f"level{index}_swing_transistors_mv", model_log) for index in range(8)]
     model_swing = [need(model, f"level{index}_swing_model_mv", model_log) for index in range(8)]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    left.semilogx(current, readout_dc, "o-", label="readout, levels in sequence")
-    left.semilogx(current, bench_dc, "s--", label="transistors, steady levels")
-    left.semilogx(current, model_dc, "x:", label="model, steady levels")
+    left.semilogx(current, readout_dc, "o-", label="readout, whole column and sequencer")
+    left.semilogx(current, bench_dc, "s--", label="column on bench phases")
+    left.semilogx(current, model_dc, "x:", label="model")
     left.set_ylabel("DC level on out (V)")
-    right.semilogx(current, readout_swing, "o-", label="readout, levels in sequence")
-    right.semilogx(current, bench_swing, "s--", label="transistors, steady levels")
-    right.semilogx(current, model_swing, "x:", label="model, steady levels")
+    right.loglog(current, readout_swing, "o-", label="readout, whole column and sequencer")
+    right.loglog(current, bench_swing, "s--", label="column on bench phases")
+    right.loglog(current, model_swing, "x:", label="model")
     right.set_ylabel("swing v2 - v1 on out (mV)")
     for axis in (left, right):
         axis.set_xlabel("photocurrent (A)")
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("tt, trim code 16; the readout steps from level to level, the others start each level from its steady level", fontsize=8)
+    figure.suptitle("tt, trim code 16, every level read from a pixel at its own steady state", fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "levels.png"), dpi=90)
     plt.close(figure)
@@ -107,8 +106,8 @@ def plot_trim(run, out):
 
 # SETTLING
 def plot_settling(run, out):
-    path = os.path.join(run, "spec", "readout", "tt", "readout.raw")
-    plot, rows = levels.raw_rows(path, 1.8, 10, "xcol.")
+    path = os.path.join(run, "spec", "readout", "tt", "level7", "readout.raw")
+    plot, rows = levels.raw_rows(path, 1.8, 2, "xcol.")
     last = rows[-1]
     time = plot["time"]
     window = (time > last.t_s1 - 1.2e-6) & (time < last.t_s1 + 5.0e-6)
@@ -122,7 +121,7 @@ def plot_settling(run, out):
     axis.set_ylabel("V")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("150 pA row of the readout, tt, 2 pF next stage", fontsize=9)
+    axis.set_title("150 pA row of the readout after a 34 pA row, tt, 2 pF next stage", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "settling.png"), dpi=90)
     plt.close(figure)
