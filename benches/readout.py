@@ -89,8 +89,11 @@ Xpix col sel rst iph vpix 0 pixel3t
 .ic v(xpix.pd)={pd:.9f} v(xpix.xread.src)={source:.9f}
 
 * COLUMN AT THE START
-* The column floats at the level that the previous pixel's own row left on it, not at its operating point.
+* The column, the hold nodes and the buffer input float at the levels that the previous pixel's
+* own row left on them. At the operating point they are held there, because at this gmin it
+* does not converge at ss_cold with them floating.
 .ic v(col)={column:.9f}
+.ic v(xcol.xanalog.h1)={hold:.9f} v(xcol.xanalog.h2)={hold:.9f} v(xcol.xanalog.in)={hold:.9f}
 
 .save {saved}
 .tran 2n {stop} 0 10n
@@ -111,7 +114,7 @@ def start_pulses():
     return " ".join(points)
 
 
-def deck(header, netlist, current_pa, previous_pa, state, previous_state, column):
+def deck(header, netlist, current_pa, previous_pa, state, previous_state, column, hold):
     with open(header) as handle:
         models = handle.read()
     address = MEASURED_ROW - STROBE
@@ -121,7 +124,7 @@ def deck(header, netlist, current_pa, previous_pa, state, previous_state, column
         address=nanoseconds(address), address_high=nanoseconds(address + 1e-9),
         previous_pa=previous_pa, current_pa=current_pa,
         previous_pd=previous_state[0], previous_source=previous_state[1], pd=state[0], source=state[1],
-        column=column, saved=" ".join(SAVED), stop=nanoseconds(STOP))
+        column=column, hold=hold, saved=" ".join(SAVED), stop=nanoseconds(STOP))
 
 
 # STEADY CYCLES
@@ -136,16 +139,17 @@ def column_at(cycle, before_row):
 
 # ONE LEVEL
 def run_level(name, current_pa, previous_pa, cycles, folder, header, netlist, vdd):
-    cycle, previous_cycle = cycles[current_pa][1], cycles[previous_pa][1]
+    cycle = cycles[current_pa][1]
+    previous, previous_cycle = cycles[previous_pa]
     text = deck(header, netlist, current_pa, previous_pa, cycle.at(MEASURED_ROW), previous_cycle.at(FIRST_ROW),
-                column_at(previous_cycle, FIRST_ROW))
+                column_at(previous_cycle, FIRST_ROW), previous.dc_level)
     run = os.path.join(folder, name)
     raw = os.path.join(run, "readout.raw")
     log = spice.run_whole(text, run, raw=raw, timeout=None)
-    if "Transient op" in log or "stepping failed" in log:
-        raise readout.ReadoutError(f"{name}: the operating point did not converge")
     with open(os.path.join(run, "ngspice.log"), "w") as handle:
         handle.write(log)
+    if "Transient op" in log or "stepping failed" in log:
+        raise readout.ReadoutError(f"{name}: the operating point did not converge")
     counts = re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.M)
     if not counts:
         raise readout.ReadoutError(f"{name}: ngspice printed no iteration count")
@@ -172,8 +176,8 @@ def run_level(name, current_pa, previous_pa, cycles, folder, header, netlist, vd
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder, by default $SIGNOFF_DIR")
-    parser.add_argument("--jobs", type=int, default=len(readout.names()),
-                        help="ngspice runs at once, by default one for each level")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("READOUT_JOBS", len(readout.names()))),
+                        help="ngspice runs at once, by default $READOUT_JOBS or one for each level")
     options = parser.parse_args()
     folder = options.out or os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = os.environ["SIGNOFF_HEADER"]
@@ -229,7 +233,9 @@ def main():
     print(f"highest_col_v = {max(max(level.row.col_v1, level.row.col_v2) for level in found):.4f}")
     dark = [level for level in found if level.name == readout.DARK][0]
     print(f"dark_offset_mv = {dark.row.dc_error * 1e3:.4f}")
-    print(f"idle_power_uw = {sum(level.idle_power for level in found) / len(found) * 1e6:.4f}")
+    lit = [level for level in found if level.name != readout.DARK]
+    print(f"row_energy_pj = {sum(level.row_energy for level in lit) / len(lit) * 1e12:.3f}")
+    print(f"idle_power_uw = {sum(level.idle_power for level in lit) / len(lit) * 1e6:.4f}")
     print(f"iterations = {sum(count for _, _, count in results)}")
     print(f"swing_order_misses = {len(out_of_order)}")
     if out_of_order:
