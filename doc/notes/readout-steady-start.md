@@ -7,3 +7,5 @@ The readout at tt climbed 5.7, 4.4, 3.5 and 2.7 mV a row at the column where s1 
 - The readout's replica runs on the same phase. The column's pixel gets both the photodiode and the floating source from the replica 0.85 us before its next row, the instant at which the sequencer starts the column's first row.
 
 A four-row copy of the readout deck at tt on the working tree (steady level search, then the settling, dark, 5 fA and 22 fA rows) reads 813.32, 813.24, 813.16 and 813.05 mV at s1, a move of 0.08 mV from the dark row to the 5 fA row. The committed deck, run whole at tt (`signoff sim signoff/gritta.toml readout --corner tt`, commit 2a5e330 with the dim_move_mv figure added), moves 0.086 mV from the dark row to the 5 fA row, and holds the row steady_start_move (at most 0.5 mV) with a tracking error of 0.21 mV. The plain decks' replica (benches/levels.spice) starts its map in S1 the same way, and its dark level at tt is 0.816 V.
+
+The replica has since gone. The readout takes each pixel's photodiode and follower source from the steady cycle of gritta/steady.py, reads every level in a run of its own, and steady_start_move now holds the move of each measured photodiode against that cycle (doc/notes/readout-steady-levels.md).
