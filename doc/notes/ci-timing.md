@@ -45,3 +45,15 @@ With the drawn core, `.ci/run` on a clean clone with an empty HOME took 20 min 2
 ## With the model, the logic bench and the flow
 
 `.ci/run` on a clean clone of commit 09b6ee2 with an empty HOME took 26 min 12 s of wall time on 8 cores (22:14:26 to 22:40:38 by the shell's clock). In signoff/gritta.toml the spec group took 1297 s and the four planted faults 100 s, and core and crossings took about 3 min together. The model bench takes about 55 s a corner on its own (`signoff sim signoff/gritta.toml model`), the flow 70 to 80 s on two threads and the rtl bench 2 s, so the readout still sets the length and the new benches add about 2 min to the spec group. The run of commit 3b70568 before it took 25 min 23 s and failed in the flow (doc/notes/sequencer-flow.md). The next run, on commit d19e2e3, which changed only documents, exited 0 in 23 min 32 s (22:44:09 to 23:07:41) with the same figures in spec/values.csv.
+
+## Readout as nine runs a corner
+
+The readout now reads each level in a run of its own, nine ngspice runs side by side (doc/notes/readout-steady-levels.md). `tools/setup.sh && make readout` at tt in the worktree of commit d9f0bb0 (sequencer and core already built) took 3 min 10 s of wall time and 21.4 min of CPU on the 8 cores of this machine. The load was 0.6 when it started, and one run of another worktree was seen beside it in 6 of 19 samples taken every 10 s. The pixels' steady states took the first 4 s, and the nine runs the rest. An earlier run of the same bench (commit 89ca6c6) took 4 min 28 s and 25.5 CPU-min, with runs of other worktrees starting beside it, so the 5 min aim has little margin on a busy machine.
+
+| Corner | Runs at once | Iterations | CPU | Wall | Commit |
+|---|---|---|---|---|---|
+| tt | 9 | 392700 | 21.4 min | 3 min 10 s | d9f0bb0 |
+| ss_cold | 3 | 414223 | 22.7 min | 7 min 56 s | ade9911 |
+| ff_hot | 3 | 381519 | 19.3 min | 6 min 42 s | ade9911 |
+
+A run costs 2.6 ms of CPU an iteration alone on the machine and 3.0 to 3.3 ms with three or nine side by side, because the runs share the cache. CI runs the three corners at once, 27 runs beside the other benches, so at 3.3 to 4 ms an iteration the readout will take 65 to 80 CPU-min in all, against 54 CPU-min for the old readout at commit 83791a9. No run is longer than about 4 min of CPU, where one readout run once took 18 min, so the readout no longer sets the length of the spec group by itself. With the other benches as timed above (about 70 CPU-min) the whole CI needs about 145 CPU-min, some 18 min on 8 cores if the runs pack well. This is an estimate, because `.ci/run` was not run on this commit.

@@ -9,7 +9,7 @@ The level's power is (E_row + P_idle (21.1 us - 5.6 us)) / 21.1 us, and power_uw
 
 The windows open and close 25 ns before a rising clock edge, when the clock is low and the logic has settled, so no edge is cut in two. The first idle cycle draws about 1 uW more than the later ones, and the later ones fall by a few nW a cycle, so 5 cycles give the idle power within about 0.2 uW.
 
-At tt (`signoff sim signoff/gritta.toml readout --corner tt`, commit 89ca6c6) E_row is 470 pJ, an average of 83.9 uW over the row, and P_idle is 82.0 uW, so power_uw is 82.57 uW against the specification's 180 uW. The levels differ by 0.12 uW from 5 fA to 150 pA.
+At tt (`signoff sim signoff/gritta.toml readout --corner tt`, commit d9f0bb0) E_row is 470.8 pJ on average over the lit levels, 84.1 uW over the row, and P_idle is 82.05 uW, so power_uw is 82.59 uW against the specification's 180 uW. The levels differ by 0.12 uW from 5 fA to 150 pA. At ss_cold and ff_hot the figure is 73.14 and 95.99 uW (commit ade9911), where the row is not judged.
 
 ## Earlier forms
 

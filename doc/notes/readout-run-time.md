@@ -25,7 +25,7 @@ We ran copies of one level's deck (5 fA after a dark row, 12.4 us, working tree 
 - trtol=20 saves a third of the iterations but loosens the truncation error of every node, and moved the swing and DC errors by about 8 uV, as much as the 5 fA level's swing move. It is not used.
 - The clock edges of 0.2 ns save 22% of the iterations, because each flip-flop then switches in one short burst. They are a bench choice, not a tolerance. The 10 ns TMAX stays (doc/notes/readout-clock-edge.md), and every row's edges are checked.
 
-The bench uses KLU, trapezoidal integration, 0.2 ns clock edges, a 10 ns TMAX and the project's reltol of 1e-4. One run takes 43657 iterations. Alone on the machine it took 116 s, and with all nine side by side on 8 cores each took about 170 s of CPU, because the runs share the cache. The pixel states take about 4 s of wall time before the runs start.
+The bench uses KLU, trapezoidal integration, 0.2 ns clock edges, a 10 ns TMAX and the project's reltol of 1e-4. One run takes 43657 iterations. Alone on the machine it took 116 s, and with all nine side by side on 8 cores each took 140 to 170 s of CPU, because the runs share the cache. The pixel states take about 4 s of wall time before the runs start.
 
 ## Clocked span
 
