@@ -6,7 +6,6 @@ Hold droop of both sampling capacitors with the column as the row leaves it
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Vtrim_low trim_low 0 0
 Vtrim_high trim_high 0 {vdd}
 

@@ -7,7 +7,6 @@
 Vdd vdd 0 {vdd}
 Vsupply vdd_buffer 0 {vdd} $ buffer supply alone, for its current
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Xbias ibias ib_load ib vdd 0 bias
 Rload ib_load 0 200k $ stands in for the column load diode
 

@@ -6,7 +6,6 @@
 
 Vdd vdd 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Vlevel1 level1 0 {dark_source-0.3}
 Vlevel2 level2 0 {dark_source}
 Xdrive col level1 level2 0 drivencolumn

@@ -13,7 +13,6 @@ Voff off 0 0
 Vpd pd 0 {vdd-0.4} AC 1
 Xpixel col1 on pd vdd 0 pixel_readout
 Xref1 ibias1 vdd 0 reference
-Rref1 vdd ibias1 100Meg
 Xtrack col1 out1 ibias1 on off off on off on off off off off on vdd 0 column_analog
 Vfloat1 held1 0 {vdd-1.0}
 Lfloat1 held1 xtrack.h2 1e15
@@ -29,7 +28,6 @@ Cnext1 out1 0 2p
 * off switches' leakage pull a held node to 0.07 V at gmin 1e-18.
 Vcol2 col2 0 {vdd-1.0} AC 1
 Xref2 ibias2 vdd 0 reference
-Rref2 vdd ibias2 100Meg
 Xread col2 out2 ibias2 off off off on off off off off off off on vdd 0 column_analog
 Vheld2 held2 0 {vdd-1.0}
 Lheld2 held2 xread.h1 1e15
@@ -40,7 +38,6 @@ Cnext2 out2 0 2p
 * Both held nodes float on the share switch, so its noise counts across C1 and C2 in series.
 Vcol3 col3 0 {vdd-1.0} AC 1
 Xref3 ibias3 vdd 0 reference
-Rref3 vdd ibias3 100Meg
 Xshare col3 out3 ibias3 off off on off on off off off off off on vdd 0 column_analog
 Vheld3 held3 0 {vdd-1.0}
 Lheld3 held3 xshare.h1 1e15

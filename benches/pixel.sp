@@ -7,7 +7,6 @@
 Vdd vdd 0 {vdd}
 Vpix vpix 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Xbias ibias ib_load ib_buf vdd 0 bias
 Vbuf vdd ib_buf 0
 Xload col load_en ib_load vdd 0 col_load

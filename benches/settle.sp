@@ -4,7 +4,6 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Xbias ibias ib_load ib vdd 0 bias
 Rload ib_load 0 200k $ stands in for the column load diode
 
@@ -20,7 +19,6 @@ XC2 h2 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, held at 0.5 V
 .param full_top = {dark_col + 0.1}
 Xbias_full ibias_full ib_load_full ib_full vdd 0 bias
 Xref_full ibias_full vdd 0 reference
-Rref_full vdd ibias_full 100Meg
 Rload_full ib_load_full 0 200k
 XC1_full h1_full 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, held at 0.15 V
 XC2_full h2_full 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, held at the top level

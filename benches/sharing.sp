@@ -6,7 +6,6 @@
 
 Vdd vdd 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 * level1 steps down in the idle time after each row
 Vlevel1 level1 0 PWL(0 {dark_source} 33u {dark_source} 33.1u {dark_source-0.15} 54.1u {dark_source-0.15} 54.2u {dark_source-0.3})
 Vlevel2 level2 0 {dark_source}

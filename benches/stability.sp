@@ -6,9 +6,7 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Xref_low ibias_low vdd 0 reference
-Rref_low vdd ibias_low 100Meg
 Xref_high ibias_high vdd 0 reference
-Rref_high vdd ibias_high 100Meg
 Xbias_low ibias_low ib_load_low ib_low vdd 0 bias
 Xbias_high ibias_high ib_load_high ib_high vdd 0 bias
 Rload_low ib_load_low 0 200k $ stands in for the column load diode

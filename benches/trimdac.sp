@@ -6,7 +6,6 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Xbias ibias ib_load ib vdd 0 bias
 Rload ib_load 0 200k $ stands in for the column load diode
 

@@ -238,7 +238,6 @@ COLUMN_DECK = """
 .option itl1=1000
 Vdd vdd 0 {{vdd}}
 Xref ibias vdd 0 reference
-Rref vdd ibias 100Meg
 Xcol col out ibias s1 s2 share rd1 rd2 load_en trim0 trim1 trim2 trim3 trim4 vdd 0 column_analog
 Xphase s1 s2 share rd1 rd2 pix_sel pix_rst load_en vdd 0 phases t0={first} period={period}
 Vpd pd 0 PWL({pd})

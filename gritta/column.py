@@ -29,7 +29,6 @@ def deck(header, netlist, source, code=16, iph_pa=0.0, pd_start=None, levels_v=(
     lines += [
         "Vdd vdd 0 {vdd}",
         "Xref ibias vdd 0 reference",
-        "Rref vdd ibias 100Meg",
         "Xcol col out ibias s1 s2 share rd1 rd2 load_en trim0 trim1 trim2 trim3 trim4 vdd 0 column_analog",
         f"Xphase s1 s2 share rd1 rd2 pix_sel pix_rst load_en vdd 0 phases t0={FIRST_ROW}",
         "Cline col 0 1p",
