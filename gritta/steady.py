@@ -25,8 +25,12 @@ WINDOW = 3.1e-6  # end of the window run, past the reset and the s2 opening
 NEXT_ROW = FIRST_ROW + PERIOD  # start of row 1 in a run's time
 
 # The reset current is exponential in the photodiode's level and the dimmest rows move a
-# few electrons, so the pixel runs carry tolerances far below the column's.
-OPTIONS = "reltol=1e-6 abstol=1e-18 vntol=1e-9 chgtol=1e-22"
+# few electrons, so the pixel runs carry tolerances far below the column's. With an
+# abstol of 1e-18 A and a chgtol of 1e-22 C the first step of some ff_hot runs stalled
+# on the photodiode's charge node. 0.1 fA and 1e-20 C, with a first step of 0.1 ns,
+# move the reset's charge by a few parts per million, and vntol still holds every
+# level to 1 nV.
+OPTIONS = "reltol=1e-6 abstol=1e-16 vntol=1e-9 chgtol=1e-20"
 METER = 1e-15  # F, charge meter: 1 V per fC
 
 TOLERANCE = 1e-6  # V, steady level
@@ -76,7 +80,7 @@ Cmeter meter 0 {meter}
 WINDOW_CONTROL = """
 .save v(pd) v(col) v(meter)
 .control
-tran 1n {window} 0 20n
+tran 0.1n {window} 0 20n
 write {raw} v(pd) v(col) v(meter)
 .endc
 """
@@ -84,7 +88,7 @@ write {raw} v(pd) v(col) v(meter)
 CYCLE_CONTROL = """
 .save v(pd) v({source}) v(col) v(meter)
 .control
-tran 1n {stop} 0 20n
+tran 0.1n {stop} 0 20n
 write {raw} v(pd) v({source}) v(col) v(meter)
 .endc
 """
@@ -487,7 +491,7 @@ def cycle(steady, folder, netlist, header):
 MAP_CONTROL = """
 .save v(pd) v(meter)
 .control
-tran 1n {stop} 0 20n
+tran 0.1n {stop} 0 20n
 write {raw} v(pd) v(meter)
 .endc
 """
