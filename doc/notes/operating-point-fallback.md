@@ -1,4 +1,4 @@
-# Operating points that did not converge
+# Operating points of the plain decks at gmin 1e-18
 
 With gmin at 1e-18, a node held only by junction leakage carries femtoamperes or less, and ngspice's Newton iteration, gmin stepping and source stepping give up on it. ngspice 45 then runs a transient of 10 us from zero, takes its end as the operating point, and says so only in two notes ("Transient op started", "Transient op finished successfully"). Nothing in the figures shows it, and the state it hands on need not be a DC solution.
 
@@ -33,3 +33,5 @@ An uncommitted copy of the deck with one deliberate fault, a node whose only DC 
 | before (commit 2fdbe36) with the fault | trimdac_step met, 0.808 mV; the fallback answered code 17, and the smallest and largest steps read 0.644 and 0.970 mV against 0.806 and 0.810 mV without the fault |
 | after with the fault | no value; the log reads "trimdac: no operating point at code 17" |
 | after, unchanged | 0.808 mV at ss_cold_rclow and 0.819 mV at ff_hot_rchigh, every code converged |
+
+The project's own runs (gritta/spice.py, gritta/ngsession.py, the model's block runs and the noise bench) fail on the same fallback note instead (doc/notes/operating-point-gmin.md).

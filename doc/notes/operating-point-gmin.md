@@ -1,4 +1,4 @@
-# Operating points at gmin 1e-18
+# Operating points of the command benches at gmin 1e-18
 
 With gmin at 1e-18 a node that is held only by off switches or junctions has almost no DC path, and ngspice's dynamic and true gmin stepping and source stepping can all fail. ngspice then takes the state of a short transient as the operating point ("Transient op started") and goes on without an error, so a run starts from a state that is not the circuit's. We met it in four places:
 
@@ -17,4 +17,4 @@ With gmin at 1e-18 a node that is held only by off switches or junctions has alm
 - The noise bench sets both read decks' held nodes, and the open C2 of the read and track decks, from DC sources through 1e15 H, and carries `itl1=1000 gminfactor=3`. Neither option alone gave an operating point at ss_cold with all three decks in one circuit. The inductors are a short at DC and resonate with 1 pF at 5 mHz, far below the 1 Hz from which the DC level's noise is now taken. We first used 1e15 Ohm resistors for the same corner, and the off switches' leakage of about 0.7 fA then held the read nodes at 0.07 V instead of 0.8 V, which lowered the read noise by 14 uV at tt. The 1 GOhm resistors used before hold the level but tie the node below 160 Hz.
 - The replica pixel of the plain decks does not rely on the deck's operating point (doc/notes/steady-state-map.md).
 
-The plain decks' own circuits were left as they are. The sharing deck's main circuit still reaches its operating point by a transient at tt, -20 C, 1.71 V, which the deck's figures do not depend on.
+The plain decks met the same failure in their own circuits. They turn the fallback off and start their floating nodes from `.ic` (doc/notes/operating-point-fallback.md).

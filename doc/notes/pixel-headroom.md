@@ -86,4 +86,4 @@ A wider follower raises every column level, so the dark steady column comes near
 
 ### Outcome
 
-Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom_crossings at 0.141 V or more in the follower bench, and costs 4 fF on the deselected photodiode node. The pixel was not changed, because a new pixel moves the steady level of every bench. The change belongs on the main line together with a full run, and until then pixel_swing_floor stays listed with its best figure of 0.202 V.
+Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom_crossings at 0.141 V or more in the follower bench, and costs 4 fF on the deselected photodiode node. The bench pixel now has these sizes (commit 9d248dc). On that commit `signoff sim signoff/gritta.toml pixel --corner ss_cold` gives floor_v = 0.2024 V and v1 = 0.3236 V, and the follower bench gives follower_headroom_crossings = 0.1411 V at ff, -20 C, 1.71 V. Every bench's steady level moved with it, and the figures of the other rows come from the runs named in their own notes and in the README.

@@ -64,7 +64,7 @@ The swing rises with light at every level at all three corners. At ss_cold the d
 
 ## Failures met
 
-- **Bias reference.** The column's reference carried a 100 MOhm resistor from vdd into ibias, left over from an ideal bench current source. It raised the column load current by about 1.2%, so the selected follower's source sat 0.8 mV lower than in the steady cycle, which is found on the reference alone. Through the follower's gate that moved every measured photodiode by about -0.19 mV at s1 (dim_move_mv 0.17 mV at tt). The readout's reference is now the bias generator alone, as in the steady cycle, and the move is 0.04 to 0.06 mV.
+- **Bias reference.** The column's reference carried a 100 MOhm resistor from vdd into ibias, left over from an ideal bench current source. It raised the column load current by about 1.2%, so the selected follower's source sat 0.8 mV lower than in the steady cycle, which is found on the reference alone. Through the follower's gate that moved every measured photodiode by about -0.19 mV at s1 (dim_move_mv 0.17 mV at tt). The readout's reference is now the bias generator alone, as in the steady cycle, and the move is 0.04 to 0.06 mV. The same resistor sat in every other bench and in the column session's deck, and it is gone from all of them, so each bench biases the column as the steady level does.
 - **Column at the operating point.** With the load off and the sequencer in reset, the operating point left the column line at 0.24 V. The previous row then swung it by 0.3 to 0.6 V, and the measured pixel's floating source took part of that step into its photodiode (-0.05 mV). The column now starts at the previous pixel's own level.
 - **Dark row after a bright row.** Read after a 150 pA row, the dark level swung 0.6096 mV at the output, 59 uV more than the 5 fA level read after a dark row, so the swing fell with light between the two. The column's swing was 35 uV larger with the photodiode's within 7 uV. The column load's filtered gate (300 kOhm and 3 pF, about 1 us) was still recovering from the bright row's step. It moved 19 uV down between s1 and s2 after the bright row and 30 uV up after a dark one, and the load current follows it. This is the column's own memory of a bright row, not a bench artefact, and it also moved the dark row's DC error by 52 uV. The dark level, which is the reference of every displacement and of the DC error, is therefore read after another dark pixel, as each lit level is read after the level below it. Three-level runs at tt, working tree of commit 89ca6c6.
 - **Operating point at ss_cold.** With gmin at 1e-18, the hold nodes and the buffer input, which float while the sequencer is in reset, left the operating point without a solution at ss_cold. Gmin and source stepping failed, ngspice fell back on a transient operating point, and the bench stopped on its note. The column, h1, h2 and the buffer input now start held at the previous pixel's column level and DC level (an .ic), which the previous row overwrites, and the operating point converges by gmin stepping at every corner. Holding the hold nodes at the previous pixel's DC level rather than where the operating point left them raised every output swing at tt by 4.2 uV and left the displacements within 0.1 uV, so the column carries a few microvolts of memory from two rows back.
