@@ -39,4 +39,4 @@ The reset law is fitted from a tenth of the dark level's reset current, or 10 fA
 
 ## With the wider reset device
 
-With the pixel of the fourth headroom attempt (reset device 1 um, follower 8 um) the same runs at commit 553c891 give an agreement of 0.925, 0.671 and 1.057 mV at tt, ss_cold and ff_hot, still within the row's 2 mV. At ff_hot the model's steady photodiode lies 1.66 mV above the transistors' at every level, and the difference follows into v1 and v2 alike, so it comes from the reset and not from the column. The reset gate's step on the photodiode at ff_hot grew from -16.6 mV (datasheet, CI run of commit 09b6ee2) to -34.7 mV with the wider device, and the model carries it as one capacitance taken at the level after a reset, which fits the transistors less well as the step grows. We have not looked further into it.
+With the pixel of the fourth headroom attempt (reset device 1 um, follower 8 um), which the bench later went back from, the same runs at commit 553c891 gave an agreement of 0.925, 0.671 and 1.057 mV at tt, ss_cold and ff_hot, still within the row's 2 mV. At ff_hot the model's steady photodiode lay 1.66 mV above the transistors' at every level, and the difference follows into v1 and v2 alike, so it comes from the reset and not from the column. The reset gate's step on the photodiode at ff_hot grew from -16.6 mV (datasheet, CI run of commit 09b6ee2) to -34.7 mV with the wider device, and the model carries it as one capacitance taken at the level after a reset, which fits the transistors less well as the step grows. We did not look further into it.

@@ -80,5 +80,3 @@ signoff/crossings.toml, which the README reports only as met, gives at commit 3d
 | pixel_v1_floor_rc | at least 0.2 V | 0.2259 / 0.5998 |
 
 No run of these benches, nor of the hold bench, took the transient fallback or failed its operating point. The dclevel, noise, readout, trim and model benches were not run here.
-
-The pixel rows above are for the pixel as it was drawn then. The bench pixel was resized afterwards (doc/notes/pixel-headroom.md, fourth attempt), and the README gives the rows of the whole run that followed.

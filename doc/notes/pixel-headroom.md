@@ -86,4 +86,6 @@ A wider follower raises every column level, so the dark steady column comes near
 
 ### Outcome
 
-Reset 1 um with follower W 8 um is the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom_crossings at 0.141 V or more in the follower bench, and costs 4 fF on the deselected photodiode node. The bench pixel now has these sizes (commit 9d248dc). On that commit `signoff sim signoff/gritta.toml pixel --corner ss_cold` gives floor_v = 0.2024 V and v1 = 0.3236 V, and the follower bench gives follower_headroom_crossings = 0.1411 V at ff, -20 C, 1.71 V. Every bench's steady level moved with it, and the figures of the other rows come from the runs named in their own notes and in the README.
+Reset 1 um with follower W 8 um was the best candidate: it meets pixel_swing_floor at ss_cold by 2 mV, raises v1 at ss_cold from 0.236 to 0.323 V, keeps follower_headroom_crossings at 0.141 V in the follower bench, and costs 4 fF on the deselected photodiode node. The bench pixel took these sizes (commit 9d248dc), and `signoff sim signoff/gritta.toml pixel --corner ss_cold` gave floor_v = 0.2024 V there.
+
+The whole run that followed (`.ci/run` on a clean clone of commit ec79d42) failed on another row. The wider follower and reset device lift the dark steady column by about 50 mV (0.963 V at ff, -20 C, 1.71 V, where the buffer's input range ends lowest), and the buffer's effective input capacitance there reads 7.63 fF, and 6.25 fF at 1.89 V, against sharing_input_capacitance_crossings' 6 fF (4.93 fF with the drawn pixel). The top of the buffer's input range and the floor of the column after a bright reset are both set by where the pixel puts the column, so moving the pixel up trades one row for the other. The bench pixel went back to its drawn sizes (commit 7bfe663), and pixel_swing_floor stays listed with 0.1458 V as drawn and 0.2024 V as the best figure of four attempts. Closing it needs about 50 mV more at the top of the buffer's input range at ff and -20 C, which is work on the buffer.

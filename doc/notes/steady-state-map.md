@@ -59,9 +59,9 @@ benches/steady.control solves the same balance in ngspice's control language on 
 
 The six decks that include it (bootswitch, follower, gain, settle, sharing, stability) ran at tt, ss_cold and ff_hot with their crossings, in 3 to 7 window runs. bootswitch at ss_cold exits 1 because its leakage row reads 2.2 aA printed in pA, which the sign-off takes for a missing prefix. That is a figure of the bootswitch bench, not of the search.
 
-## After the pixel's fourth attempt
+## With the pixel of the fourth headroom attempt
 
-The bench pixel now has a 1 um reset device and an 8 um follower (doc/notes/pixel-headroom.md). Two failures came with it.
+While the bench pixel had a 1 um reset device and an 8 um follower (commits 9d248dc to ec79d42, doc/notes/pixel-headroom.md), two failures came up. Both fixes stay with the drawn pixel.
 
 - **Window runs stalled at ff_hot.** At 0.41 pA and 38 pA the first window run stopped at t = 1.25 ps with "Timestep too small" on the photodiode's charge node or on the reset device's series source, under the pixel runs' abstol of 1e-18 A and chgtol of 1e-22 C. The pixel runs now use 0.1 fA and 1e-20 C with a first step of 0.1 ns. A sweep of the dark level and 16 levels from 5 fA to 150 pA then converged at tt, ss_cold and ff_hot in 5 to 11 window runs, and the reset's charge moved by a few parts per million against the tighter tolerances where both ran.
-- **The plain decks' search missed by 0.85 mV at ss_cold.** steady_control_check read 0.8497 mV. The wider reset device puts more capacitance on its source, and the search's correction of the meter by that capacitance times the photodiode's move is small against the dark reset's charge of about 0.13 fC. ngspice's default charge tolerance of 10 fC left both the meter and the move unresolved. A run of the search's deck with the deck's reltol and only chgtol at 1e-17 C gives 1.38342 V against the module's 1.38346 V, and with the pixel runs' tolerances 1.38344 V. The search now sets chgtol to 1e-17 C before every window run (an `option` line in the control block has to follow each `reset`, which gives the circuit the deck's options again) and puts the default back for the main run. The gain deck at tt then takes 18 s a sample against 11 s with the default, and steady_control_check reads +0.009, -0.040 and +0.011 mV at tt, ss_cold and ff_hot (`signoff sim signoff/gritta.toml model --corner tt,ss_cold,ff_hot`, commit 553c891).
+- **The plain decks' search missed by 0.85 mV at ss_cold.** steady_control_check read 0.8497 mV. The wider reset device put more capacitance on its source, and the search's correction of the meter by that capacitance times the photodiode's move is small against the dark reset's charge of about 0.13 fC. ngspice's default charge tolerance of 10 fC left both the meter and the move unresolved. A run of the search's deck with the deck's reltol and only chgtol at 1e-17 C gives 1.38342 V against the module's 1.38346 V, and with the pixel runs' tolerances 1.38344 V. The search now sets chgtol to 1e-17 C before every window run (an `option` line in the control block has to follow each `reset`, which gives the circuit the deck's options again) and puts the default back for the main run. The gain deck at tt then takes 18 s a sample against 11 s with the default, and steady_control_check reads +0.009, -0.040 and +0.011 mV at tt, ss_cold and ff_hot (`signoff sim signoff/gritta.toml model --corner tt,ss_cold,ff_hot`, commit 553c891).
