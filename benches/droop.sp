@@ -58,6 +58,9 @@ Cnext out 0 2p
 * buffer's bias filters would still move during the first hold and pull C2
 * through the input pair's capacitance.
 .ic v(h1)=0.2 v(h2)=0.2 v(in)=0.2
+* With the core's schematic at ss, -20 C, 1.89 V the operating point needs more than
+* the default 100 Newton iterations to converge.
+.option itl1=1000
 
 .control
 * A failed operating point must fail the run, so the transient fallback is off.

@@ -35,3 +35,5 @@ An uncommitted copy of the deck with one deliberate fault, a node whose only DC 
 | after, unchanged | 0.808 mV at ss_cold_rclow and 0.819 mV at ff_hot_rchigh, every code converged |
 
 The project's own runs (gritta/spice.py, gritta/ngsession.py, the model's block runs and the noise bench) fail on the same fallback note instead (doc/notes/operating-point-gmin.md).
+
+A later whole run on the core's schematic (`signoff run signoff/gritta.toml` on a clone of commit 97e65e3 with the core's layout key taken out) found one more: the droop bench at ss, -20 C, 1.89 V, where Newton iteration, gmin stepping and source stepping all failed with the default 100 iterations. The deck now carries `itl1=1000`, and the same crossing then gives 0.0032 mV.
