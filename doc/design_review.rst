@@ -19,7 +19,7 @@ Plan review
      - blocking
      - ss_cold, a 150 pA row after another. The soft reset ends in subthreshold, so the column after reset and v1 may fall to the 0.2 V floor, the load's VDS,sat and the buffer's low end.
      - Follower 4/0.15 and select 8/0.15 (nfet_01v8_lvt), sized against the photodiode node, since a wider follower adds gate capacitance that cuts the swing. The reset-gate supply above vdd, the plan's fallback, is not built.
-     - Pixel bench at ss_cold, two bright rows (``make pixel-headroom``, and the row pixel_swing_floor in CI): v1 = 0.232 V, load VDS = 0.232 V, column after reset 0.443 V. v1 holds the floor with the pixel's own 0.21 V swing, but a full 0.3 V swing would end at 0.143 V, and the 0.5 V after-reset budget is missed by 57 mV. Open (signoff/pending).
+     - Pixel bench at ss_cold, two bright rows (``make pixel-headroom``, and the row pixel_swing_floor in CI): v1 = 0.232 V, load VDS = 0.232 V, column after reset 0.443 V. v1 holds the floor with the pixel's own 0.21 V swing, but a full 0.3 V swing would end at 0.143 V, and the 0.5 V after-reset budget is missed by 57 mV. A fourth attempt (TR8) met the floor with a 1 um reset device and an 8 um follower, 0.202 V, but lifted the dark column so that the buffer's input capacitance failed at ff, -20 C, 1.71 V, and the pixel went back to its drawn sizes. Open (signoff/pending).
    * - DR2
      - blocking
      - ss_cold, dark steady state. A pfet_01v8 pair cannot follow inputs up to the dark level.
@@ -53,8 +53,8 @@ Plan review
    * - DR8
      - major
      - CI as a whole. The transistor-level sequencer makes whole-column runs slow.
-     - Sequencer as transistors only in the readout, with the clock running only around each row. Other benches use bench phases. One ngspice session a trim sample.
-     - doc/notes/ci-timing.md: one readout row costs about 100 s of CPU, one trim step about 1 s, and the whole CI run took 18 min on 8 cores.
+     - Sequencer as transistors only in the readout. The readout reads each level in an ngspice run of its own, nine side by side, with the clock running free (TR3, TR5). Other benches use bench phases. One ngspice session a trim sample.
+     - doc/notes/ci-timing.md: `make readout` at tt takes 2 min 59 s of wall time on 8 cores (commit e06c56c), and the whole `.ci/run` of commit 97e65e3 took 26 min 40 s.
    * - DR9
      - major
      - 150 pA level, model_agreement. A one-input reset map ignores the photocurrent during reset.
@@ -77,7 +77,7 @@ Second reading
      - major
      - A dim pixel operates at the dark steady state, above the level after one reset, and the benches tested only the latter.
      - Held in part. The steady level is found as the fixed point of a one-row map of the bench pixel (gritta/steady.py, and a replica pixel in the readout deck). It lies 15 to 46 mV above the level after one reset, not about 0.2 V, because the charge each row moves through the pixel limits the climb.
-     - The readout runs a dark and a 5 fA row from the steady level and holds them to the same limit. The trim runs on the steady dark row, and dclevel drives the column at the steady dark and 5 fA levels.
+     - The readout runs a dark and a 5 fA row from the steady level and holds them to the same limit. The trim runs on the steady dark row, and dclevel drives the column at the steady dark and 5 fA levels. With gmin out of the way the steady level is now found by charge balance (TR1, TR4), and every readout level starts from its own (TR3).
    * - R2
      - major
      - A replica device at the pair's current density gives a step that follows ID/gm, like a tail mirror.
@@ -129,8 +129,8 @@ Found in simulation
    * - S5
      - major, for the low-light rows
      - The dark and dim rows of every column bench. ngspice's gmin (1 pS) across the reset device's source junction draws 1.35 pA from the photodiode at the dark level at tt, far above the 5 fA row and the dark current, so the benches do not resolve the dimmest photocurrents.
-     - None yet. The model takes the leakage as fitted, so it agrees with the transistors. A gmin of 1e-15 leaves the dark steady level at ss_cold (6 aA of dark current) unfound (doc/notes/pixel-gmin-leak.md).
-     - Model bench prints model.leak_pa. Open (signoff/pending, pixel_gmin_leak).
+     - gmin is 1e-18 in every configuration and in the project's own runs, and the steady level is found by charge balance (TR1 and TR4 below, doc/notes/pixel-gmin-leak.md).
+     - Model bench prints model.leak_fa: 0.69 fA at tt, 1.9 aA at ss_cold and 314 fA at ff_hot (`.ci/run` of commit 97e65e3). Fixed.
 
 Review of the first cut
 -----------------------
@@ -176,3 +176,64 @@ Two readings of the netlists, benches and run files of a clean-clone CI run of t
      - Capacitance between h1 and h2 adds C12 (v2 - H)/(2C) to the DC level, about 0.4 mV per fF.
      - The drawn core has a vss shield beside every strap and between the A and B units, and no signal crosses the array. The share switch's a and b tracks each run between two vss tracks. dclevel judges a dark row after a bottom row and after a top row, on the extracted core (doc/notes/sampling-core-layout.md).
      - Extracted C12 0.54 fF, a term of 0.19 mV at v2 - H = 0.7 V. dclevel on the extracted core: 0.37, -0.23 and 0.66 mV at tt, ss_cold and ff_hot (`signoff sim`, tree of commit 97bcb0d). Fixed.
+
+Review of the landed column
+---------------------------
+
+A reading of the netlists, benches, notes and records of a clean-clone CI run of commit 65fd44c, with two short runs of the bench photodiode and pixel, gave nine more cases. The figures in the last column are from the `.ci/run` of commit 97e65e3 on a clean clone with an empty HOME, on the extracted core, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - TR1
+     - blocking
+     - Every bench below 1 pA. ngspice's default gmin (1 pS) across the reset device's source junction drained 1.35 pA from the photodiode at the dark level, and set the bootswitch leakage row to 1.615 pA at every corner.
+     - gmin = 1e-18 in signoff/gritta.toml, crossings.toml and core.toml and in the kit header of the project's own runs. Operating points that then fail end the run instead of falling back on a transient (doc/notes/operating-point-fallback.md, doc/notes/operating-point-gmin.md). The droop bench no longer starts its buffer at a rail (doc/notes/hold-droop-cold.md).
+     - pixel.leak_fa 0.003 fA at ss_cold, and 0.67 fA at tt and 294 fA at ff_hot (`signoff sim signoff/gritta.toml pixel`, commit 3db4765). bootswitch_leakage 0.554 pA at ff_hot, 1.2 fA at tt and 2 aA at -20 C. hold_droop 0.080 mV at ff_hot, crossings 0.0029 to 0.0804 mV, rising with temperature and from ss to ff. Before and after in doc/notes/pixel-gmin-leak.md. Fixed.
+   * - TR2
+     - major
+     - The notes and the pending list gave the photodiode's dark current 1000 times too low.
+     - Corrected to 0.363 pA, 6.2 fA and 55 pA at 27, -20 and 85 C ("Which Photodiode to Use", Table II). The pixel bench, the model bench and the records print the dark current and the leakage of the corner.
+     - pixel.dark_fa 6.19 fA at ss_cold, and 363 fA and 55.3 pA at tt and ff_hot (commit 3db4765). Records at tt and ss_cold (`make records`, commit 7bfe663). Fixed.
+   * - TR3
+     - blocking
+     - The readout read its 8 levels one after another on one pixel, so each row started from the previous level's reset.
+     - benches/readout.py reads each level in a run of its own: a row of another pixel at the level below, then the measured pixel's row, each pixel started from its own steady cycle at that phase. Nine runs side by side, dark included (doc/notes/readout-steady-levels.md).
+     - readout_corners 0.341, 0.331 and 0.564 mV; steady_start_move (photodiode at s1 against its steady cycle) 0.062, 0.076 and 0.046 mV; readout_swing_order 0 at every corner. The DC level moves 0.43 mV at 5 fA and the swing 7 uV at tt, 14.8 mV and 3 uV at ss_cold. Fixed.
+   * - TR4
+     - major
+     - At the dimmest levels one row moves the photodiode by microvolts, below what a row-by-row transient resolves.
+     - gritta/steady.py finds the steady level by the charge balance of the reset and integration maps ("CMOS-Based Active Pixel for Low-Light-Level Detection", Appendix), and benches/steady.control does the same for the plain decks (doc/notes/steady-state-map.md).
+     - steady_transient_check 0.088 to 0.099 mV against the row-by-row transient from 1.8 to 150 pA, and steady_control_check -0.007 to 0.023 mV, at the three corners; unit tests on a synthetic F and G. Fixed.
+   * - TR5
+     - minor
+     - column_power was taken with the clock gated around each row.
+     - The readout's clock runs free. The power is the energy of the measured row plus the idle power with the free clock over the rest of a 21.1 us row period, both measured in each run (doc/notes/readout-power.md).
+     - column_power 82.6 uW at tt. Fixed.
+   * - TR6
+     - minor
+     - The trim DAC deck marked every code's operating point as found.
+     - Each code's op runs in an emptied plot with the transient fallback off, and a missing vector fails the deck.
+     - A deliberately broken copy, one code with no DC solution, fails with "no operating point at code 17" (signoff/crossings.toml at ss_cold_rclow, commit 9dd413d, not committed). trim_step_crossings 0.797 to 0.826 mV. Fixed.
+   * - TR7
+     - major
+     - The DC level's noise was integrated from 10 kHz, and 64 rows of a slowly relaxing level understate its noise.
+     - The noise bench integrates the DC level from 1 Hz. The records give the stationary noise through the reset's memory beside the 64-row figure, the lag, the SNR of both outputs and the displacement ratio (doc/notes/low-light-records.md).
+     - noise_dc 139.3 uV at tt. Records at tt and ss_cold (commit 7bfe663): displacement ratio 55 to 60 at tt and 617 to 2240 at ss_cold below 0.1 pA, the DC level's SNR above the swing's at every level, and up to 139 (tt) and 7508 (ss_cold) rows to settle after a step from dark. Fixed.
+   * - TR8
+     - major
+     - pixel_swing_floor at 0.145 V after three attempts, with the select on the drain side and the combined handles not tried.
+     - Fourth attempt recorded (doc/notes/pixel-headroom.md). The drain-side select costs 32 mV. Reset 1 um with follower 8 um gives 0.202 V, but lifts the dark column by 50 mV, and the buffer's input capacitance then reads 7.63 fF at ff, -20 C, 1.71 V (`.ci/run` of commit ec79d42), so the drawn pixel was kept.
+     - pixel_swing_floor 0.1458 V at ss_cold. Open (signoff/pending), with four recorded attempts.
+   * - TR9
+     - major
+     - The bootswitch still reaches 1.994 V with the sequencer's own edges, and the readout and trim search were never run with the passives at their opposite extremes.
+     - Not yet built.
+     - Open (signoff/pending, bootswitch_fast_clock_stress and crossings).
+

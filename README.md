@@ -42,7 +42,9 @@ The sampling core is drawn by layout/sampling_core.py, a gdstk script that place
 
 ## Model and logic
 
-A real-number model of the column and the bench pixel (model/) runs in Icarus with the sequencer RTL itself. The model bench (benches/model.py) takes its parameters from block simulations at the corner under test, on the drawn core as extracted, and compares the DC level with the column's transistors at the readout's 8 levels, each level from its own steady level. `make records` runs it over 16 levels of 64 rows for the low-light records in doc/records/, whose noise figures are estimates. The sequencer has a self-checking Icarus bench around the model (benches/rtl_bench.sv, with the reset test) and goes through the kit's stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate (tools/flow.sh, doc/notes/sequencer-flow.md). The flow's own `make lvs` fails as installed and is left out.
+The bench pixel's steady level at every photocurrent is found by the charge balance of its soft reset and its integration (gritta/steady.py, after "CMOS-Based Active Pixel for Low-Light-Level Detection", Appendix): the charge that the reset device gives the photodiode during the row's own reset pulse equals what the photocurrent, the dark current and the pixel's leakage take over a row. Every bench and the model start their pixels from it, and the plain decks use the same balance in ngspice's control language (benches/steady.control). ngspice's gmin is 1e-18 everywhere, so the background of the dimmest rows is the photodiode's own dark current: 0.363 pA at 27 C, 6.2 fA at -20 C and 55 pA at 85 C.
+
+A real-number model of the column and the bench pixel (model/) runs in Icarus with the sequencer RTL itself. The model bench (benches/model.py) takes its parameters from block simulations at the corner under test, on the drawn core as extracted, and compares the DC level with the column's transistors at the readout's 8 levels, each level from its own steady level. `make records` runs the model at tt and ss_cold over 16 levels of 64 rows for the low-light records in doc/records/, whose noise figures are estimates. The sequencer has a self-checking Icarus bench around the model (benches/rtl_bench.sv, with the reset test) and goes through the kit's stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate (tools/flow.sh, doc/notes/sequencer-flow.md). The flow's own `make lvs` fails as installed and is left out.
 
 The datasheet, doc/datasheet.md, gives the ports, the row sequence, the trim procedure and every row at every corner.
 
@@ -76,59 +78,62 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two runs. The extracted column is the `.ci/run` of commit 09b6ee2 on a clean clone with an empty HOME, on the core as Magic extracts it. The schematic column is `signoff run signoff/gritta.toml` on a clone of commit 4cb60a9 with the core's layout key taken out, on the core's schematic, which no longer carries the wire estimates that it had before it was drawn. The circuits of the two commits are the same. tools/results_table.py writes the table from the two runs' tables, and the datasheet (doc/datasheet.md) gives every row at every corner. In the CI run gritta was SIGNOFF OPEN, with every row not met and every open item in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews and the model, and the last ones repeat the short benches at the crossings of supply and temperature.
+The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two runs. The extracted column is the `.ci/run` of commit 97e65e3 on a clean clone with an empty HOME, on the core as Magic extracts it. The schematic column is `signoff run signoff/gritta.toml` on a clone of the same commit with the core's layout key taken out, on the core's schematic. In that run the droop bench's operating point did not converge at ss, -20 C, 1.89 V, which the deck's 1000 operating-point iterations have fixed since (commit e06c56c, doc/notes/operating-point-fallback.md), so its droop crossings show the other eleven. tools/results_table.py writes the table from the two runs' tables, and the datasheet (doc/datasheet.md) gives every row at every corner. In the CI run gritta was SIGNOFF OPEN, with every row not met and every open item in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews and the model, and the last ones repeat the short benches at the crossings of supply and temperature.
 
 | Row | Limit | Schematic | Extracted | Unit | Where (extracted) | Status (extracted) |
 |---|---|---|---|---|---|---|
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.3542 | 0.2884 | mV | tt | met |
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.3542 | 0.5511 | mV | ff_hot | met |
-| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | -0.36274 | 0.43126 | mV | tt sample 19 | met |
-| Sigma of the DC-level output offset before trim | at most 3 | 0.96873 | 1.076 | mV | ss_cold, sigma of 20 samples | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.3763 | 0.3409 | mV | tt | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.3763 | 0.5637 | mV | ff_hot | met |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | 0.3717 | 0.43706 | mV | tt sample 19 | met |
+| Sigma of the DC-level output offset before trim | at most 3 | 0.96642 | 1.0771 | mV | ss_cold, sigma of 20 samples | met |
 | Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 | 1 | 1 |  | tt sample 1 | met |
-| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 5.9622e-05 | 8.4645e-05 |  | tt, sigma/mean of 20 samples | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.095 | 0.095 | mV | ss_cold | met |
-| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.1365 | 0.1747 | mV | ff_hot | met |
-| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 229.37 | 224.53 | uV | tt | met |
-| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 138.53 | 136.83 | uV | tt | met |
-| Column power, average over the 8-level readout | at most 180 | 81.593 | 81.608 | uW | tt | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.368 | 73.368 | deg | ff_hot | met |
-| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | 0.4772 | 0.4904 | mV | ss_cold | met |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 5.9142e-05 | 8.5532e-05 |  | tt, sigma/mean of 20 samples | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.0938 | 0.0938 | mV | ss_cold | met |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.0535 | 0.0799 | mV | ff_hot | met |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 228.76 | 223.92 | uV | tt | met |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 141 | 139.29 | uV | tt | met |
+| Column power, average over the 8-level readout | at most 180 | 82.569 | 82.585 | uW | tt | met |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.167 | 73.167 | deg | ff_hot | met |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | 0.2651 | 0.2841 | mV | ss_cold | met |
 | Failed checks of the self-checking sequencer bench, reset test included | at most 0 | 0 | 0 |  | tt | met |
 | Checks made by the sequencer bench | at least 1 | 1.0134e+05 | 1.0134e+05 |  | tt | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 77.556 | 77.556 | ns | tt | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1989 | 0.1989 | ns | tt | met |
 | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 |  | tt | met |
-| post_trim_offset_stretch | at least -0.6, at most 0.6 | -0.36274 | 0.43126 | mV | tt sample 19 | met (stretch) |
-| noise_swing_stretch | at most 200 | 229.37 | 224.53 | uV | tt | missed (stretch) |
-| noise_dc_stretch | at most 200 | 138.53 | 136.83 | uV | tt | met (stretch) |
-| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.8271 | 0.8293 | mV | ff_hot, mean of 20 samples | met |
-| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 24.834 | 24.868 | mV | ss_cold, mean of 20 samples | met |
-| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | 23.7 | 23.876 | mV | ss_cold sample 8 | met |
-| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.33449 | 0.33449 | V | ff_hot | met |
-| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.15 | 0.15 | V | ff_hot | met |
-| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 2.777 | 4.114 | fF | ff_hot | met |
-| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.001 | 0.001 | mV | ff_hot | met |
-| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 1.6152 | 1.6152 | pA | ff_hot | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | 1.9173 | 1.9173 | V | ff_hot | met |
-| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.14532 | 0.14532 | V | ss_cold | missed |
-| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | 0.23436 | 0.23436 | V | ss_cold | met |
-| Column where s1 opens, move from the dark row to the 5 fA row | at most 0.5 | 0.0993 | 0.0994 | mV | ss_cold | met |
-| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | -0.48675 | 0.672 | mV | tt sample 19 | met |
-| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | 0.33449 | 0.33449 | V | ff_hot temp=85 vdd=1.89 | met |
-| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | 0.15 | 0.15 | V | ff_hot temp=85 vdd=1.89 | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.243 | 73.243 | deg | ff_hot temp=85 vdd=1.71 | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.1959 | 0.1959 | mV | ss_cold temp=85 vdd=1.71 | met |
-| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 3.976 | 4.443 | fF | ff_hot temp=85 vdd=1.71 | met |
-| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | 0.5051 | 0.4761 | mV | ss_cold temp=85 vdd=1.89 | met |
-| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.001 | 0.001 | mV | ff_hot temp=85 vdd=1.89 | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | 1.9314 | 1.9314 | V | ss_cold temp=-20 vdd=1.89 | met |
-| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 1.6158 | 1.6158 | pA | ss_cold temp=85 vdd=1.89 | met |
-| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.83646 | 0.83646 | mV | ss_cold temp=85 vdd=1.89 | met |
-| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | 0.23436 | 0.23436 | V | ss_cold temp=-20 vdd=1.71 | met |
-| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | -1.3638 | -1.6102 | fF | tt | met |
-| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | 0.069 | 0.069 | uV | tt | met |
+| post_trim_offset_stretch | at least -0.6, at most 0.6 | 0.3717 | 0.43706 | mV | tt sample 19 | met (stretch) |
+| noise_swing_stretch | at most 200 | 228.76 | 223.92 | uV | tt | missed (stretch) |
+| noise_dc_stretch | at most 200 | 141 | 139.29 | uV | tt | met (stretch) |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.8182 | 0.82031 | mV | ff_hot, mean of 20 samples | met |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 24.603 | 24.636 | mV | ss_cold, mean of 20 samples | met |
+| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | 23.465 | 23.651 | mV | ss_cold sample 8 | met |
+| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.32167 | 0.32167 | V | ss_cold | met |
+| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.145 | 0.145 | V | ff_hot | met |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 2.892 | 4.232 | fF | ff_hot | met |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.0001 | 0.0001 | mV | ff_hot | met |
+| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 0.55369 | 0.55369 | pA | ff_hot | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | 1.9144 | 1.9144 | V | ff_hot | met |
+| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.14576 | 0.14576 | V | ss_cold | missed |
+| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | 0.23621 | 0.23621 | V | ss_cold | met |
+| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | 0.0769 | 0.0763 | mV | ss_cold | met |
+| Readout levels whose output swing does not exceed that of the next dimmer level, dark included | at most 0 | 0 | 0 |  | tt | met |
+| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | -0.48492 | 0.6679 | mV | tt sample 19 | met |
+| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | 0.19088 | 0.19088 | V | ff_hot temp=-20 vdd=1.71 | met |
+| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | 0.145 | 0.145 | V | ff_hot temp=85 vdd=1.71 | met |
+| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.072 | 73.072 | deg | ff_hot temp=85 vdd=1.71 | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.1973 | 0.1973 | mV | ss_cold temp=85 vdd=1.89 | met |
+| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 4.177 | 4.934 | fF | ff_hot temp=-20 vdd=1.71 | met |
+| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 |  | 0.0804 | mV | ff_hot temp=85 vdd=1.71 | met |
+| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.001 | 0.001 | mV | tt temp=85 vdd=1.89 | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | 1.9271 | 1.9271 | V | ss_cold temp=85 vdd=1.89 | met |
+| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 0.55369 | 0.55369 | pA | ff_hot temp=85 vdd=1.71 | met |
+| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.82621 | 0.82621 | mV | tt temp=85 vdd=1.89 | met |
+| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | 0.23621 | 0.23621 | V | ss_cold temp=-20 vdd=1.71 | met |
+| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | -1.3887 | -1.6278 | fF | tt | met |
+| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | 0.705 | 0.705 | uV | ss_cold | met |
+| Steady level of the charge balance against the row-by-row transient, 1.8 to 150 pA, at the start of a row and after its reset | at most 1 | 0.0992 | 0.0992 | mV | ss_cold | met |
+| Dark steady level of the plain decks' search less that of the steady-level module | at least -0.5, at most 0.5 | 0.0231 | 0.0231 | mV | ss_cold | met |
 
-The same run of commit 09b6ee2 gave, for the drawn core alone (signoff/core.toml), DRC clean in KLayout and Magic, an LVS match, core_hold_droop 0.107 mV at ff_hot on the extracted core and an area of 10292 um2. With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) every row is met. Its planted faults (the Miller capacitor, the C2 track, pix_sel released with s2, and the 50 fF wire at the buffer input) were all caught.
+The same run of commit 97e65e3 gave, for the drawn core alone (signoff/core.toml), DRC clean in KLayout and Magic, an LVS match, core_hold_droop 0.066 mV at ff_hot on the extracted core and an area of 10292 um2. With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) every row is met. Its planted faults (the Miller capacitor, the C2 track, pix_sel released with s2, and the 50 fF wire at the buffer input) were all caught.
 
 ## Sign-off configurations
 
@@ -140,9 +145,9 @@ The same run of commit 09b6ee2 gave, for the drawn core alone (signoff/core.toml
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout. The datasheet's plots (tools/plots.py, tools/records.py) also need matplotlib, which CI does not run.
+The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout and matplotlib for the records and the datasheet's plots (tools/records.py, tools/plots.py).
 
-On a fresh machine, the main job (the whole column with the pixel and the transistor-level sequencer at tt, printing v1, v2 and the DC level of each of the 8 levels) is
+On a fresh machine, the main job is the whole column with the bench pixels and the transistor-level sequencer at tt. It reads the dark level and each of the 8 levels from a pixel at that level's own steady state, after a row of another pixel at the level below, in nine ngspice runs side by side with the clock running free, and prints v1, v2, the DC level and the swing of each level with their displacements from the dark level. It takes about 3 minutes on 8 cores:
 
 ```
 tools/setup.sh && make readout
@@ -166,9 +171,9 @@ which is what `.ci/run` calls.
 | rtl-bench | the sequencer RTL inside the real-number model in Icarus: every edge, phase code, level and the reset test checked |
 | flow | the kit's stock OpenROAD flow on the sequencer for sky130hd, at the slow and fast corners |
 | model | the model bench at tt: block runs, the model in Icarus and the transistors at the readout's 8 levels |
-| records | the low-light records of the model at tt, 16 levels of 64 rows, into doc/records/ (a few minutes, not in CI) |
+| records | the low-light records of the model at tt and ss_cold, 16 levels of 64 rows, into doc/records/ (about 6 minutes, not in CI) |
 | signoff | `signoff run` on every configuration in signoff/, then signoff/pending |
-| readout | the main job above |
+| readout | the main job above; it builds the sequencer and the layout first |
 | tables | the gm/ID and switch tables |
 | pixel-headroom, follower-crossings | design-review runs outside CI |
 

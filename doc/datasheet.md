@@ -4,7 +4,7 @@ Gritta reads one column of 3T pixels for a low-light fluorescence imager. For ev
 
 The column contains the sampling core (C1, C2, both bootswitches, the share switch and dummies), the read selector, a PMOS-input two-stage Miller buffer with a 5-bit offset trim, the 5 uA column load, the bias mirrors and the row sequencer. The pixel, its photodiode and the reference current are bench blocks.
 
-The plots of the levels, the trim and the settling are drawn by tools/plots.py from the `.ci/run` of commit 09b6ee2, the records by tools/records.py, and the layout by `make picture`.
+The plots of the levels, the trim and the settling are drawn by tools/plots.py from the `.ci/run` of commit 97e65e3, the records by tools/records.py (commit 7bfe663), and the layout by `make picture`.
 
 ![Sampling core](sampling_core.png)
 
@@ -35,7 +35,7 @@ The plots of the levels, the trim and the settling are drawn by tools/plots.py f
 | Column range | 0.15 V up to 0.1 V above the dark steady level of the pixel |
 | Next stage | 2 pF |
 
-The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the dark steady level of the soft reset, which the pixel reaches after many dark rows (0.816 V at tt, dclevel in the `.ci/run` of commit 09b6ee2). The follower tracks at least 0.1 V above it at every corner (row follower_headroom).
+The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the column at the dark steady level of the soft reset, which the pixel reaches after many dark rows: 0.866, 0.648 and 1.065 V at tt, ss_cold and ff_hot (model bench, `.ci/run` of commit 97e65e3). The follower tracks at least 0.19 V above it at every corner and crossing (row follower_headroom_crossings).
 
 ## Row sequence
 
@@ -67,70 +67,89 @@ The trim code is found once for each column at the corner of use and kept in the
 3. Walk to code-1 or code+1 while either gives a smaller offset.
 4. Record the final code. It is a local minimum of the measured offset, found in at most 8 rows.
 
-One code moves out by 0.8 mV, and codes 0 to 31 span -12.4 to +12.4 mV. The step follows gm of the input pair, so it holds within 10% of 0.8 mV over the corners and the crossings of supply and temperature. Over 20 mismatch samples at each corner the offset has a sigma of 1.05 to 1.08 mV before trim, and lies within 0.43 mV of zero after it (the `.ci/run` of commit 09b6ee2).
+One code moves out by 0.8 mV, and codes 0 to 31 span -12.4 to +12.4 mV. The step follows gm of the input pair, so it holds within 10% of 0.8 mV over the corners and the crossings of supply and temperature. Over 20 mismatch samples at each corner the offset has a sigma of 1.05 to 1.08 mV before trim, and lies within 0.44 mV of zero after it (the `.ci/run` of commit 97e65e3).
 
 ![Offset before and after trim](plots/trim.png)
 
 ## Specification
 
-Every row of signoff/gritta.toml is given at each corner that it holds, as "schematic / extracted". The extracted figures are from the `.ci/run` of commit 09b6ee2 on a clean clone with an empty HOME, with the sampling core as Magic extracts it. The schematic figures are from `signoff run signoff/gritta.toml` on a clone of commit 4cb60a9 with the core's layout key taken out, so the core is simulated from spice/sampling_core.spice, which no longer carries the wire estimates that it had before it was drawn. At each corner the cell shows the figure nearest its limit, over the mismatch samples and the crossings of supply and temperature. The buffer, selector, load and bias are schematic in both runs. tools/datasheet_table.py writes the table from the two runs' spec/values.csv.
+Every row of signoff/gritta.toml is given at each corner that it holds, as "schematic / extracted". The extracted figures are from the `.ci/run` of commit 97e65e3 on a clean clone with an empty HOME, with the sampling core as Magic extracts it. The schematic figures are from `signoff run signoff/gritta.toml` on a clone of the same commit with the core's layout key taken out, so the core is simulated from spice/sampling_core.spice. At each corner the cell shows the figure nearest its limit, over the mismatch samples and the crossings of supply and temperature. The buffer, selector, load and bias are schematic in both runs. tools/datasheet_table.py writes the table from the two runs' spec/values.csv.
 
-In both runs every row is met except pixel_swing_floor, and the 200 uV stretch on the swing noise is missed. The rows after the stretch rows are the project's own, from the design reviews and the model.
+In both runs every row is met except pixel_swing_floor, and the 200 uV stretch on the swing noise is missed. In the schematic run the droop bench's operating point did not converge at ss, -20 C, 1.89 V, so that crossing is missing from its cell. The deck has carried 1000 operating-point iterations since (commit e06c56c), and `signoff sim signoff/gritta.toml droop --corner ss_cold` on the schematic clone then gives 0.0465 mV as the worst of the ss crossings. The rows after the stretch rows are the project's own, from the design reviews and the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | mV | 0.3542 / 0.2884 |  |  |
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | mV | 0.3542 / 0.2884 | 0.3219 / 0.2893 | 0.3417 / 0.5511 |
-| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | mV | -0.359 / 0.4313 | -0.3371 / 0.342 | -0.3627 / -0.381 |
-| Sigma of the DC-level output offset before trim | at most 3 | mV | 0.9546 / 1.063 | 0.9438 / 1.076 | 0.9687 / 1.048 |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | mV | 0.3763 / 0.3409 |  |  |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | mV | 0.3763 / 0.3409 | 0.3488 / 0.3314 | 0.3475 / 0.5637 |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | mV | 0.3717 / 0.4371 | 0.3329 / -0.3285 | 0.3664 / -0.4031 |
+| Sigma of the DC-level output offset before trim | at most 3 | mV | 0.9552 / 1.064 | 0.9407 / 1.077 | 0.9664 / 1.048 |
 | Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 |  | 1 / 1 | 1 / 1 | 1 / 1 |
-| DC-level error after trim, \|Vdc - (v2+v1)/2\|, swings 0 to 0.3 V | at least -3, at most 3 | mV | 0.2569 / 0.5099 | -0.4614 / -0.1302 | -0.3337 / -0.3746 |
-| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 |  | 5.962e-05 / 8.464e-05 |  |  |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | mV |  | 0.095 / 0.095 |  |
-| Held-level droop over 20 us, either sampling capacitor | at most 1 | mV |  |  | 0.1365 / 0.1747 |
-| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | uV | 229.4 / 224.5 |  |  |
-| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | uV | 138.5 / 136.8 |  |  |
-| Column power, average over the 8-level readout | at most 180 | uW | 81.59 / 81.61 |  |  |
-| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | deg | 79.55 / 79.55 | 85.44 / 85.44 | 73.37 / 73.37 |
-| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | mV | 0.4772 / 0.3646 | 0.4495 / 0.4904 | 0.4404 / 0.1159 |
+| DC-level error after trim, \|Vdc - (v2+v1)/2\|, swings 0 to 0.3 V | at least -3, at most 3 | mV | 0.2674 / 0.4961 | -0.4504 / -0.1999 | -0.3215 / -0.3634 |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 |  | 5.914e-05 / 8.553e-05 |  |  |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | mV |  | 0.0938 / 0.0938 |  |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | mV |  |  | 0.0535 / 0.0799 |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | uV | 228.8 / 223.9 |  |  |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | uV | 141 / 139.3 |  |  |
+| Column power, average over the 8-level readout | at most 180 | uW | 82.57 / 82.58 |  |  |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | deg | 79.25 / 79.25 | 85 / 85 | 73.17 / 73.17 |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | mV | 0.1788 / 0.266 | 0.2651 / 0.2841 | 0.2641 / 0.2688 |
 | Failed checks of the self-checking sequencer bench, reset test included | at most 0 |  | 0 / 0 |  |  |
 | Checks made by the sequencer bench | at least 1 |  | 101336 / 101336 |  |  |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | ns | 77.56 / 77.56 |  |  |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | ns | 0.1989 / 0.1989 |  |  |
 | Detailed-route violations of the routed sequencer | at most 0 |  | 0 / 0 |  |  |
-| Post trim offset stretch (stretch) | at least -0.6, at most 0.6 | mV | -0.359 / 0.4313 | -0.3371 / 0.342 | -0.3627 / -0.381 |
-| Noise swing stretch (stretch) | at most 200 | uV | 229.4 / 224.5 |  |  |
-| Noise dc stretch (stretch) | at most 200 | uV | 138.5 / 136.8 |  |  |
-| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | mV | 0.8219 / 0.8232 | 0.8011 / 0.8022 | 0.8271 / 0.8293 |
-| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | mV | 25.48 / 25.52 | 24.83 / 24.87 | 25.64 / 25.71 |
-| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | mV | 24.39 / 24.57 | 23.7 / 23.88 | 24.76 / 24.83 |
-| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | V | 0.3787 / 0.3787 | 0.4516 / 0.4516 | 0.3345 / 0.3345 |
-| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | V | 0.05 / 0.05 | 0.05 / 0.05 | 0.15 / 0.15 |
-| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | fF | 1.554 / 1.996 | 2.777 / 0.595 | 0.834 / 4.114 |
-| Hold node against the column 1 us after the switch closes | at most 0.1 | mV | 0 / 0 | 0 / 0 | 0.001 / 0.001 |
-| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | pA |  |  | 1.615 / 1.615 |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | V | 1.836 / 1.836 | 1.76 / 1.76 | 1.917 / 1.917 |
-| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | V |  | 0.1453 / 0.1453 |  |
-| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | V |  | 0.2344 / 0.2344 |  |
-| Column where s1 opens, move from the dark row to the 5 fA row | at most 0.5 | mV | 0.0842 / 0.0856 | 0.0993 / 0.0994 | 0.0254 / 0.0249 |
-| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | mV | -0.4867 / 0.672 |  |  |
-| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | V | 0.4032 / 0.4032 | 0.4516 / 0.4516 | 0.3345 / 0.3345 |
-| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | V | 0.055 / 0.055 | 0.05 / 0.05 | 0.15 / 0.15 |
-| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | deg | 75.8 / 75.8 | 78.54 / 78.54 | 73.24 / 73.24 |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | mV | 0.1603 / 0.1603 | 0.1959 / 0.1959 | 0.0885 / 0.0885 |
-| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | fF | 2.82 / 2.152 | 3.976 / 0.797 | 0.834 / 4.443 |
-| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | mV | 0.3846 / 0.3448 | 0.5051 / 0.4761 | 0.2446 / 0.2162 |
-| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | mV | 0.0001 / 0.0001 | 0.0001 / 0.0001 | 0.001 / 0.001 |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | V | 1.929 / 1.929 | 1.931 / 1.931 | 1.917 / 1.917 |
-| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | pA | 1.615 / 1.615 | 1.616 / 1.616 | 1.615 / 1.615 |
-| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | mV | 0.8364 / 0.8364 | 0.8365 / 0.8365 | 0.8338 / 0.8338 |
-| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | V | 0.3453 / 0.3453 | 0.2344 / 0.2344 | 0.4638 / 0.4638 |
-| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | fF | -1.364 / -1.61 | -0.5951 / -0.9869 | 0.4834 / 0.0319 |
-| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | uV | 0.069 / 0.069 | 0.017 / 0.017 | 0.003 / 0.002 |
+| Post trim offset stretch (stretch) | at least -0.6, at most 0.6 | mV | 0.3717 / 0.4371 | 0.3329 / -0.3285 | 0.3664 / -0.4031 |
+| Noise swing stretch (stretch) | at most 200 | uV | 228.8 / 223.9 |  |  |
+| Noise dc stretch (stretch) | at most 200 | uV | 141 / 139.3 |  |  |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | mV | 0.8135 / 0.8147 | 0.7936 / 0.7947 | 0.8182 / 0.8203 |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | mV | 25.22 / 25.25 | 24.6 / 24.64 | 25.36 / 25.43 |
+| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | mV | 24.14 / 24.3 | 23.46 / 23.65 | 24.49 / 24.57 |
+| Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | V | 0.3293 / 0.3293 | 0.3217 / 0.3217 | 0.3346 / 0.3346 |
+| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | V | 0.05 / 0.05 | 0.05 / 0.05 | 0.145 / 0.145 |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | fF | 1.674 / 1.92 | 2.892 / 0.602 | 0.748 / 4.232 |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | mV | 0 / 0 | 0 / 0 | 0.0001 / 0.0001 |
+| Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | pA |  |  | 0.5537 / 0.5537 |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | V | 1.836 / 1.836 | 1.759 / 1.759 | 1.914 / 1.914 |
+| Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | V |  | 0.1458 / 0.1458 |  |
+| Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | V |  | 0.2362 / 0.2362 |  |
+| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | mV | 0.0623 / 0.0615 | 0.0769 / 0.0763 | 0.0486 / 0.0456 |
+| Readout levels whose output swing does not exceed that of the next dimmer level, dark included | at most 0 |  | 0 / 0 | 0 / 0 | 0 / 0 |
+| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | mV | -0.4849 / 0.6679 |  |  |
+| Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | V | 0.2638 / 0.2638 | 0.3217 / 0.3217 | 0.1909 / 0.1909 |
+| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | V | 0.055 / 0.055 | 0.05 / 0.05 | 0.145 / 0.145 |
+| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | deg | 75.62 / 75.62 | 78.29 / 78.29 | 73.07 / 73.07 |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | mV | 0.1617 / 0.1617 | 0.1973 / 0.1973 | 0.09 / 0.09 |
+| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | fF | 2.728 / 2.218 | 4.177 / 1.001 | 1.734 / 4.934 |
+| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | mV | not run / 0.0764 | not run / 0.0688 | not run / 0.0804 |
+| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | mV | 0.001 / 0.001 | 0.0001 / 0.0001 | 0.0002 / 0.0002 |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | V | 1.927 / 1.927 | 1.927 / 1.927 | 1.922 / 1.922 |
+| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | pA | 0.5329 / 0.5329 | 0.5303 / 0.5303 | 0.5537 / 0.5537 |
+| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | mV | 0.8262 / 0.8262 | 0.8253 / 0.8253 | 0.825 / 0.825 |
+| Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | V | 0.3473 / 0.3473 | 0.2362 / 0.2362 | 0.4659 / 0.4659 |
+| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | fF | -1.389 / -1.628 | -0.7119 / -1.089 | 0.4705 / 0.0211 |
+| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | uV | 0.413 / 0.412 | 0.705 / 0.705 | 0.215 / 0.215 |
+| Steady level of the charge balance against the row-by-row transient, 1.8 to 150 pA, at the start of a row and after its reset | at most 1 | mV | 0.0884 / 0.0884 | 0.0992 / 0.0992 | 0.0979 / 0.0979 |
+| Dark steady level of the plain decks' search less that of the steady-level module | at least -0.5, at most 0.5 | mV | 0.0201 / 0.0201 | 0.0231 / 0.0231 | -0.0065 / -0.0065 |
 
 ## Transfer and the real-number model
 
-The plot shows the DC level and the swing on out at tt at the readout's 8 photocurrents from 5 fA to 150 pA. The model bench's transistor rows (on bench phases) and the real-number model start every level from its own steady level. The readout, with the transistor-level sequencer, runs its levels one after another from the dark steady level, so each of its rows still carries the previous level's reset. At 34 pA the row integrates from the reset level of the 7.9 pA row, and its own reset ends about 50 mV lower, so v2 lands close to v1 and the swing is near zero. This lag of the soft reset is why the DC level is the more sensitive output at low light.
+The plot shows the DC level and the swing on out at tt at the readout's 8 photocurrents from 5 fA to 150 pA. Every level is read from a pixel at its own steady state, found by the charge balance of the soft reset and the integration (gritta/steady.py). The readout, with the transistor-level sequencer and the clock running free, reads each level in an ngspice run of its own, after a row of another pixel at the level below, and the dark level after a row of another dark pixel. The model bench's transistor rows on bench phases and the real-number model start from the same steady levels. The DC level falls with light from the first level on, while the swing stays near the dark current's own swing up to about 0.1 pA. This lag of the soft reset is why the DC level is the more sensitive output at low light.
+
+The bench-phase rows start from their operating point 0.5 us into S1, where the follower's source is already tied to the load, so they lack the kick that a running row's select puts on the photodiode, and their swing at the dim levels reads about 0.19 mV below the readout's.
+
+| Level | DC level at tt (V) | Swing at tt (mV) | DC level less dark, tt (mV) | Swing less dark, tt (mV) | DC level less dark, ss_cold (mV) | Swing less dark, ss_cold (mV) |
+|---|---|---|---|---|---|---|
+| dark | 0.8649 | 0.5550 | | | | |
+| 5 fA | 0.8645 | 0.5621 | -0.432 | 0.0071 | -14.832 | 0.0030 |
+| 21.8 fA | 0.8631 | 0.5861 | -1.843 | 0.0311 | -37.765 | 0.0232 |
+| 95.1 fA | 0.8575 | 0.6908 | -7.349 | 0.1357 | -69.816 | 0.1221 |
+| 0.415 pA | 0.8408 | 1.1477 | -24.080 | 0.5927 | -105.213 | 0.5604 |
+| 1.81 pA | 0.8083 | 3.1406 | -56.592 | 2.5855 | -141.484 | 2.4656 |
+| 7.89 pA | 0.7657 | 11.7855 | -99.186 | 11.2305 | -178.344 | 10.7074 |
+| 34.4 pA | 0.7154 | 49.1592 | -149.519 | 48.6041 | -220.214 | 46.2761 |
+| 150 pA | 0.6134 | 208.0647 | -251.490 | 207.5097 | -314.334 | 196.3984 |
+
+The table is the readout of the `.ci/run` of commit 97e65e3. At ff_hot the 55 pA of dark current swamps the dim levels, and 5 fA moves the DC level by 5 uV.
 
 ![DC level and swing against photocurrent](plots/levels.png)
 
@@ -140,71 +159,79 @@ The model (model/gritta_column.sv and model/pixel3t.sv) runs in Icarus with the 
 |---|---|---|
 | Photodiode | C(V) dV/dt = -(Iph + Idark + Ileak), C(V) = C0((V0+phi)/(V+phi))^(1/3) + Cx(V) | capacitance run of the pixel, selected and loaded |
 | Soft reset | adds I(V) = Is ln^2(1 + exp((VP - V)/(2 m UT))) while pix_rst is high | DC sweep of the reset device |
-| Reset gate | each edge moves the photodiode by Cg vdd / C | step of the photodiode across the gate's fall |
+| Reset gate | each edge puts the charge Cg vdd on the photodiode, through the charge law | step of the photodiode across the gate's fall |
 | Follower | table of the column against the photodiode | DC sweep of follower, select and load |
 | Samples | h = col + p0 + p1 col when s1 or s2 opens | column run on a driven follower |
 | Sharing | H = (C1 h1 + (C2 + Cin) h2)/(C1 + C2 + Cin) + q | the same column run |
 | Buffer | out = g in + offset + step (code - 15.5) | the same column run at codes 0, 16 and 31 |
-| Noise | seeded Gaussian draws of the sample pair, the reads and the shared read | .noise of the noise bench, with kT/C |
+| Noise | seeded Gaussian draws of the sample pair, the reads and the shared read; shot noise of the photocurrent, the dark current and the reset's own charge | .noise of the noise bench from 1 Hz, with kT/C |
 
-The model's figures at each corner come from the model bench of the `.ci/run` of commit 09b6ee2, on the drawn core as extracted. The model and the transistors agree on the DC level within 0.5 mV at every level and corner, against 2 mV.
+The model's figures at each corner come from the model bench of the `.ci/run` of commit 97e65e3, on the drawn core as extracted. The model and the transistors agree on the DC level within 0.29 mV at every level and corner, against 2 mV.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC level, model less transistors, worst of 8 levels | mV | 0.3646 | 0.4904 | 0.1159 |
+| DC level, model less transistors, worst of 8 levels | mV | 0.266 | 0.2841 | 0.2688 |
 | Largest relative miss of the reset law |  | 0.0339 | 0.028 | 0.045 |
 | Pixel devices on the photodiode at the reset level | fF | 2.126 | 2.249 | 2.077 |
-| Photodiode step at the reset gate's fall | mV | -14.83 | -13.18 | -16.59 |
-| Photodiode leakage at the reset level | pA | 1.354 | 1.127 | 1.923 |
-| C1 pedestal at col = 0 | mV | -0.1945 | -0.1564 | -0.2257 |
-| C2 pedestal at col = 0 | mV | -0.3599 | -0.2083 | -0.5661 |
-| Effective input capacitance on C2 in SHARE | fF | -1.61 | -0.9869 | 0.0319 |
-| Share switch step | mV | -0.0476 | -0.0958 | -0.0539 |
-| Buffer gain |  | 0.9998 | 0.9994 | 0.9999 |
-| Buffer offset at the centre of the trim range | mV | 0.071 | 0.1781 | -0.2619 |
-| Trim step | mV | 0.8254 | 0.804 | 0.8336 |
+| Photodiode step at the reset gate's fall | mV | -14.82 | -13.18 | -16.59 |
+| Photodiode leakage at the reset level, reset gate low | fA | 0.6901 | 0.001886 | 313.7 |
+| Photodiode dark current | fA | 363.4 | 6.192 | 55316 |
+| Dark steady level of the photodiode | V | 1.496 | 1.351 | 1.516 |
+| Slope of the reset map at the dark steady level |  | 0.9814 | 0.9996 | 0.108 |
+| C1 pedestal at col = 0 | mV | -0.3348 | -0.212 | -0.4264 |
+| C2 pedestal at col = 0 | mV | -0.3708 | -0.2163 | -0.5645 |
+| Effective input capacitance on C2 in SHARE | fF | -1.628 | -1.089 | 0.0211 |
+| Share switch step | mV | -0.0392 | -0.0831 | -0.0474 |
+| Buffer gain |  | 1 | 0.9999 | 0.9999 |
+| Buffer offset at the centre of the trim range | mV | -0.0355 | 0.0881 | -0.2833 |
+| Trim step | mV | 0.8164 | 0.7956 | 0.8246 |
 
 ## Low-light records
 
-The records come from the model at tt over 16 photocurrents from 5 fA to 150 pA, 64 rows a level, every level from its own steady level (`make records`, doc/records/low_light.csv). With noise switched off the 64 rows of a level spread by 0.67 uV at most. Every figure is an estimate. The column's noise comes from ngspice .noise with kT/C, and the total adds the photodiode's shot noise and the soft reset's kT/2C.
+The records come from the model at tt and at ss_cold over 16 photocurrents from 5 fA to 150 pA, 64 rows a level, every level from its own steady level (`make records` at commit 7bfe663, doc/records/low_light.csv, doc/notes/low-light-records.md). Every noise figure is an estimate. The column's noise comes from ngspice .noise with kT/C, integrated from 1 Hz on the DC level, which has no correlated double sampling. The total adds the photodiode's shot noise and the shot noise of the soft reset's own charge.
+
+Each corner's records carry that corner's background:
+
+| Corner | Dark current | Pixel leakage at the dark level | Dark steady photodiode |
+|---|---|---|---|
+| tt, 27 C | 363 fA | 0.67 fA | 1.4965 V |
+| ss_cold, -20 C | 6.19 fA | 1.9 aA | 1.3509 V |
 
 ![Low-light records](records/low_light.png)
 
-- The swing SNR is the mean swing over its standard deviation.
-- Below about 1 pA the swing is that of the bench pixel's leakage, 1.35 pA from ngspice's gmin across the reset device's source junction (doc/notes/pixel-gmin-leak.md). The records there show the column at that leakage, not at the photocurrent alone.
-- The soft reset's noise has a memory of many rows, so 64 rows give DC-level noise figures that scatter by a factor of about 2 between neighbouring levels.
+- The displacements are taken from the dark level. Below 0.1 pA the DC level moves 55 to 60 times as far as the swing at tt, and 617 to 2240 times at ss_cold, where the 5 fA row nearly doubles the dark current. "CMOS-Based Active Pixel for Low-Light-Level Detection" (Section II-B, Fig. 5) finds more than 20 times for its pixel.
+- The SNR of both outputs is the displacement over the standard deviation of 64 rows. The DC level's SNR is above the swing's at every level up to 150 pA at both corners, so the crossing of the paper's Fig. 7 lies above this range.
+- Near the dark level the reset map's slope alpha is 0.981 at tt and 0.9993 at ss_cold, so a level relaxes over about 50 and 1400 rows, and 64 rows understate its noise. The stationary noise of the reset and integration loop, with the v1 and v2 correlation kept and the soft reset's own shot noise, is 0.72 mV at 5 fA at tt and 0.64 mV at ss_cold. The Appendix's equation 18 as printed gives 1.6 and 7.3 mV there, and the records give both.
+- After a step from dark to a level, the DC level settles within its noise in at most 139 rows at tt and 7508 rows at ss_cold, and back to dark in at most 251 and 13668 rows. The paper reports at most six cycles for its pixel, which resets a larger photodiode for longer.
 
-The table is the record of `make records` at commit 4cb60a9.
+Every third level of each corner and the brightest, from doc/records/low_light.csv:
 
-| Photocurrent (A) | Mean swing (mV) | Swing SNR, column | DC-level noise, column (uV) | Swing SNR, total | DC-level noise, total (uV) |
-|---|---|---|---|---|---|
-| 5e-15 | 2.649 | 12.8 | 125 | 6.38 | 844 |
-| 9.94e-15 | 2.701 | 11.4 | 123 | 6.57 | 682 |
-| 1.98e-14 | 2.752 | 11.7 | 143 | 6.17 | 568 |
-| 3.93e-14 | 2.706 | 10.3 | 119 | 5.36 | 704 |
-| 7.81e-14 | 2.726 | 11.3 | 143 | 6.22 | 614 |
-| 1.55e-13 | 2.918 | 14 | 137 | 6.97 | 511 |
-| 3.09e-13 | 3.108 | 14.7 | 132 | 8.27 | 730 |
-| 6.14e-13 | 3.568 | 16.3 | 143 | 7 | 807 |
-| 1.22e-12 | 4.369 | 21.4 | 138 | 11.6 | 773 |
-| 2.43e-12 | 6.048 | 28.7 | 144 | 13 | 518 |
-| 4.83e-12 | 9.446 | 39.5 | 138 | 17.8 | 540 |
-| 9.6e-12 | 16.21 | 69.1 | 132 | 29.2 | 538 |
-| 1.91e-11 | 29.59 | 154 | 142 | 50.3 | 428 |
-| 3.79e-11 | 56.03 | 252 | 109 | 63.2 | 511 |
-| 7.54e-11 | 108.2 | 598 | 145 | 92.7 | 578 |
-| 1.5e-10 | 209.9 | 826 | 136 | 120 | 949 |
+| Corner | Photocurrent (A) | DC level less dark (mV) | Swing less dark (mV) | DC-level SNR, 64 rows | Swing SNR, 64 rows | Stationary DC-level noise (uV) | DC-level SNR, stationary | Rows to settle from dark |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5e-15 | -0.4304 | 0.007162 | 1.138 | 0.03164 | 724 | 0.5946 | 8 |
+| tt | 3.93e-14 | -3.234 | 0.05629 | 11.76 | 0.2506 | 723 | 4.471 | 121 |
+| tt | 3.09e-13 | -19.39 | 0.4431 | 35.07 | 2.139 | 721 | 26.89 | 112 |
+| tt | 2.43e-12 | -64.41 | 3.473 | 118.3 | 11.63 | 710 | 90.75 | 43 |
+| tt | 1.91e-11 | -127.7 | 27.08 | 240 | 44.37 | 674 | 189.4 | 10 |
+| tt | 1.5e-10 | -251.7 | 207.8 | 274.6 | 117 | 992 | 253.6 | 3 |
+| ss_cold | 5e-15 | -14.78 | 0.006601 | 132.1 | 0.0357 | 640 | 23.1 | 7508 |
+| ss_cold | 3.93e-14 | -49.75 | 0.05283 | 225.5 | 0.3145 | 637 | 78.1 | 2334 |
+| ss_cold | 3.09e-13 | -97.94 | 0.4189 | 228.4 | 2.645 | 633 | 154.8 | 409 |
+| ss_cold | 2.43e-12 | -148.8 | 3.29 | 353.4 | 10.66 | 620 | 239.9 | 68 |
+| ss_cold | 1.91e-11 | -202.1 | 25.7 | 504.3 | 47.42 | 591 | 342 | 12 |
+| ss_cold | 1.5e-10 | -314.8 | 196.8 | 383.7 | 134.9 | 940 | 334.9 | 4 |
 
 ## Area and power
 
-The drawn sampling core is 10292 um2 (signoff/core.toml, its bounding box). The sequencer is 828 um2 of sky130_fd_sc_hd cells after synthesis in the stock flow, placed in a core of 2545 um2 (doc/notes/sequencer-flow.md). The buffer, selector, load and bias are not drawn yet, so the column's whole area is not known. The column draws 81.6 uW at tt, 1.8 V and 27 C, averaged over the 8-level readout (the same run).
+The drawn sampling core is 10292 um2 (signoff/core.toml, its bounding box). The sequencer is 828 um2 of sky130_fd_sc_hd cells after synthesis in the stock flow, placed in a core of 2545 um2 (doc/notes/sequencer-flow.md). The buffer, selector, load and bias are not drawn yet, so the column's whole area is not known. The column draws 82.6 uW at tt, 1.8 V and 27 C with the 10 MHz clock running free, averaged over the 8 levels of the readout: each level's power is the energy of its measured row plus the idle power over the rest of a 21.1 us row period, both measured in its run (the `.ci/run` of commit 97e65e3, doc/notes/readout-power.md). It draws 73.1 uW at ss_cold and 96.0 uW at ff_hot.
 
 ## Known limits
 
-- The pixel's column after a bright reset less a full 0.3 V swing reaches 0.145 V at ss_cold in the same run, against the 0.2 V floor (row pixel_swing_floor, three recorded attempts). v1 itself stays above 0.2 V.
-- A 1 V step on out settles to 2.78 mV down and 1.76 mV up in 0.8 us at ss, 85 C and 1.89 V, against a 0.5 mV aim (settle bench, `.ci/run` of commit 01e5c60). The rows' 0.3 V step meets 0.5 mV.
-- The sequencer's 35 to 75 ps edges raise the bootswitch's largest terminal voltage to 1.994 V at ss, -20 C, 1.89 V in hand-run copies of the bootswitch deck, against 1.931 V with the bench's 1 ns edges and a 1.95 V limit (doc/notes/bootswitch-stress.md).
-- The benches do not resolve photocurrents below the 1.35 pA of gmin leakage of the bench pixel.
-- The swing noise misses the 200 uV stretch row (224.5 uV at tt), which gates nothing.
+- The pixel's column after a bright reset less a full 0.3 V swing reaches 0.146 V at ss_cold, against the 0.2 V floor (row pixel_swing_floor, four recorded attempts, doc/notes/pixel-headroom.md). v1 itself stays above 0.2 V. A pixel that meets the floor lifts the dark column past the top of the buffer's input range at ff and -20 C.
+- A step from 0.15 V to 0.1 V above the dark column settles to 2.92 mV down and 1.91 mV up in 0.8 us at ss, 85 C and 1.89 V, and to 24.7 mV down and 11.7 mV up at ff_hot_rchigh, against a 0.5 mV aim (settle bench, `.ci/run` of commit 97e65e3). The rows' 0.3 V step meets 0.5 mV.
+- The sequencer's 35 to 75 ps edges raise the bootswitch's largest terminal voltage to 1.994 V at ss, -20 C, 1.89 V in hand-run copies of the bootswitch deck, against 1.927 V with the bench's 1 ns edges and a 1.95 V limit (doc/notes/bootswitch-stress.md).
+- The column remembers a bright row: read after a 150 pA row, a dark row swings 59 uV more and its DC error moves 52 uV, while the column load's filtered gate recovers (doc/notes/readout-steady-levels.md).
+- A dim pixel's DC level takes hundreds of rows at tt and thousands at ss_cold to settle after a change of light.
+- The swing noise misses the 200 uV stretch row (223.9 uV at tt), which gates nothing.
 
-The first four stand in signoff/pending with their figures.
+The first three stand in signoff/pending with their figures.

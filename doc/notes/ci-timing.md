@@ -61,3 +61,9 @@ The readout now reads each level in a run of its own, nine ngspice runs side by 
 | ff_hot | 3 | 381519 | 19.3 min | 6 min 42 s | ade9911 |
 
 A run costs 2.6 ms of CPU an iteration alone on the machine and 3.0 to 3.3 ms with three or nine side by side, because the runs share the cache. CI runs the three corners at once, 27 runs beside the other benches, so at 3.3 to 4 ms an iteration the readout will take 65 to 80 CPU-min in all, against 54 CPU-min for the old readout at commit 83791a9. No run is longer than about 4 min of CPU, where one readout run once took 18 min, so the readout no longer sets the length of the spec group by itself. With the other benches as timed above (about 70 CPU-min) the whole CI needs about 145 CPU-min, some 18 min on 8 cores if the runs pack well. This is an estimate, because `.ci/run` was not run on this commit.
+
+## With the dim pixel at its steady state
+
+`.ci/run` on a clean clone of commit 97e65e3 with an empty HOME took 26 min 40 s of wall time and 189 CPU-min on the 8 cores of this machine (05:36:00 to 06:02:41 by the shell's clock). signoff/core.toml and signoff/crossings.toml took about 4 min together, with the sequencer check beside them. In signoff/gritta.toml the spec group took 1219 s and the three planted faults 135 s. The readout's nine runs a corner, the steady-level searches of every command bench and the plain decks' charge-balance search (chgtol at 1e-17 C in its window runs) raised the CPU from about 127 CPU-min, and the wall time stayed within the 30 min aim because no single run is longer than about 4 min of CPU.
+
+`tools/setup.sh && make readout` at tt on commit e06c56c, with the sequencer and core already built and the machine otherwise idle, took 2 min 59 s of wall time and 22.3 CPU-min, within the main job's 5 min. Each of the nine runs is single-threaded.
