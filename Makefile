@@ -5,9 +5,10 @@ CONFIG := signoff/gritta.toml
 RTL := build/rtl
 
 GDS := build/gds
+LEF := build/lef
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings clean
+.PHONY: all rtl flow layout lef picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings clean
 
 all: rtl
 
@@ -25,8 +26,24 @@ $(RTL)/sequencer.spice: $(RTL)/sequencer.v tools/sequencer_spice.py
 flow:
 	tools/flow.sh build/flow
 
-# DRAWN SAMPLING CORE
-layout: $(GDS)/sampling_core.gds
+# DRAWN BLOCKS
+# Each drawn block gets its LEF from its own GDS, with the class and use of each port.
+BLOCKS := sampling_core
+PORTS.sampling_core := col:input:analog h1:output:analog h2:output:analog s1:input:signal s2:input:signal \
+  share:input:signal vdd:inout:power vss:inout:ground
+
+layout: $(BLOCKS:%=$(GDS)/%.gds) lef
+
+lef: $(BLOCKS:%=$(LEF)/%.lef)
+
+$(LEF)/%.lef: $(GDS)/%.gds layout/lef.tcl
+	mkdir -p $(LEF)
+	rm -f $@
+	CELL=$* GDS_FILE=$< LEF_FILE=$@ PORTS="$(PORTS.$*)" \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > $(LEF)/$*.log 2>&1
+	test -s $@ || { echo "lef: $@ was not written, see $(LEF)/$*.log" >&2; exit 1; }
+
+# SAMPLING CORE
 
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
