@@ -71,11 +71,21 @@ sequencer-check: rtl
 rtl-bench:
 	$(PYTHON) benches/rtl.py --out build/rtl_bench
 
-# Every configuration in signoff/ is run, even after one fails.
+# Every configuration in signoff/ is run, even after one fails. They run side by side on
+# the cores given below (one by default), and each readout level takes one core of its
+# configuration's share, so every readout corner starts at once and the 8 cores are not
+# asked for several times over (doc/notes/ci-timing.md).
+CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CORES.gritta := 6
+CORES.crossings := 3
+SIGNOFF_READOUT_JOBS := 1
+
 signoff: rtl layout
-	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff-%:
+	READOUT_JOBS=$(SIGNOFF_READOUT_JOBS) $(SIGNOFF) run signoff/$*.toml -j $(or $(CORES.$*),1)
 
 # The sequencer check runs beside signoff, which is the long part.
 check: unit rtl layout
