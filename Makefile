@@ -76,7 +76,7 @@ rtl-bench:
 # configuration's share, so every readout corner starts at once and the 8 cores are not
 # asked for several times over (doc/notes/ci-timing.md).
 CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-CORES.gritta := 6
+CORES.gritta := 5
 CORES.crossings := 3
 SIGNOFF_READOUT_JOBS := 1
 

@@ -170,7 +170,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--serial", action="store_true", help="configurations one after another, as before")
     parser.add_argument("--old", action="store_true", help="no readout or trim search in signoff/crossings.toml")
-    parser.add_argument("--gritta-cores", type=int, default=6)
+    parser.add_argument("--gritta-cores", type=int, default=5)
     parser.add_argument("--crossings-cores", type=int, default=3)
     parser.add_argument("--core-cores", type=int, default=1)
     parser.add_argument("--gritta-readout", type=int, default=1, help="ngspice runs at once of a readout corner")
@@ -178,8 +178,12 @@ def main():
     parser.add_argument("--trim", type=float, default=TRIM_CPU, help="CPU seconds of a trim sample")
     parser.add_argument("--readout-scale", type=float, default=1.0, help="factor on the CPU of every readout run")
     parser.add_argument("--buffer", type=float, default=0.0, help="CPU seconds of signoff/buffer.toml")
+    parser.add_argument("--only", help="one configuration alone on its cores, from the start")
     options = parser.parse_args()
     runs = build(options)
+    if options.only:
+        runs = [run for run in runs if run.name == options.only or (options.only == "gritta" and run.name.startswith("fault"))]
+        runs[0].start = 0.0
     end, busy = simulate(runs)
     print(f"wall {end / 60:.1f} min, {busy / 60:.0f} CPU-min")
     for run in runs:

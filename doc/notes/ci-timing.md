@@ -67,3 +67,49 @@ A run costs 2.6 ms of CPU an iteration alone on the machine and 3.0 to 3.3 ms wi
 `.ci/run` on a clean clone of commit 97e65e3 with an empty HOME took 26 min 40 s of wall time and 189 CPU-min on the 8 cores of this machine (05:36:00 to 06:02:41 by the shell's clock). signoff/core.toml and signoff/crossings.toml took about 4 min together, with the sequencer check beside them. In signoff/gritta.toml the spec group took 1219 s and the three planted faults 135 s. The readout's nine runs a corner, the steady-level searches of every command bench and the plain decks' charge-balance search (chgtol at 1e-17 C in its window runs) raised the CPU from about 127 CPU-min, and the wall time stayed within the 30 min aim because no single run is longer than about 4 min of CPU.
 
 `tools/setup.sh && make readout` at tt on commit e06c56c, with the sequencer and core already built and the machine otherwise idle, took 2 min 59 s of wall time and 22.3 CPU-min, within the main job's 5 min. Each of the nine runs is single-threaded.
+
+## Configurations side by side, with the readout at the passive crossings
+
+signoff/crossings.toml now runs the readout and the trim search at its two corners (doc/notes/readout-trim-crossings.md). Run one after another as before, the configurations would take about 34 min, so `make signoff` now runs them side by side. The figures below come from single runs and from the file times of the run folders of the `.ci/run` of commit 97e65e3. No `.ci/run` was made with the new arrangement.
+
+### Where the CI of commit 97e65e3 spent its time
+
+| Span | Wall | What ran |
+|---|---|---|
+| setup, rtl, layout, core | 17 s | |
+| crossings | 228 s | eight runs at a time, four in its last minute |
+| gritta, readout and trim | 787 s | three readout corners as 27 ngspice runs and five trim samples, 32 runs on 8 cores |
+| gritta, short benches | 432 s | eight runs at a time |
+| gritta, planted faults | 134 s | the model bench at three corners on two cores, most cores idle |
+
+- A readout run costs more CPU when its core is shared. One level of ss_cold_rclow (46006 iterations, deck of /tmp/cross/readout_ss_cold_rclow) used 119.4 s of CPU pinned alone to one core (taskset) and 135.6 s each with two pinned to one core, 1.14 times as much, with the same iteration count. In the CI each of the 27 readout runs took about 760 s of wall time at four runs a core, about 190 s of CPU each, so the readout at three corners used about 85 CPU-min where about 55 suffice. The trim samples show no such growth (about 16 s each), because their circuit is far smaller than the readout's with its 791 sequencer transistors.
+- The cost of an iteration also follows the machine's load. Alone on its core the same level took 2.59 ms an iteration with the machine at a load of 7, and 1.96 ms in the crossings run below at a load of 4 to 5.
+- Run one after another, each configuration leaves cores idle at its end, and the faults leave six idle for 2 min.
+
+### Cheaper iterations
+
+`.option vntol=1e-5` on every readout run at ss_cold_rclow (a copy of the bench, tree of commit dede950) cut the iterations by 1.1% (46013 to 45486 at 5 fA) and moved no figure by more than 0.1 uV, so the Newton iterations are not held by vntol, and the bench keeps its options. The settings tried before (doc/notes/readout-run-time.md) either lose accuracy at the dimmest levels or save nothing, and the 5 fA swing move at ss_cold_rclow is 5.1 uV, so no tolerance is loosened.
+
+### Make signoff
+
+`make signoff` starts every configuration at once (GNU make -j, output kept together with -O), with `signoff run -j 5` for gritta, `-j 3` for crossings and `-j 1` for the others, and READOUT_JOBS=1. Each readout corner is then one signoff job that runs its nine levels one after another (about 18 min at ss_cold on a busy machine), so the five readout corners start at once on five cores and no core carries several readout runs. The other benches share the remaining cores, and one configuration's tail and gritta's faults run beside the other's work.
+
+`signoff run signoff/crossings.toml -j 3` with READOUT_JOBS=1 on the tree of commit c66cd32 passed in 18 min 27 s of wall time and 54.7 CPU-min (load 4 to 5 from other runs). Its readout corners took 13.4 and 14.1 min, 77 to 96 s a level, and the trim samples 11.7 s each.
+
+### Estimate
+
+tools/ci_estimate.py shares the 8 cores among the runs of every configuration in signoff's order, with the run costs above and the growth of a readout run's CPU with the runs on its core. With the arrangement of commit 97e65e3 it gives 26.7 min and 197 CPU-min against the 26 min 40 s and 189 CPU-min measured, and for the crossings run above alone on 3 cores it gives 21.0 min against 18.4 min measured, because it takes every cost from a fully loaded machine.
+
+| Arrangement | Wall | CPU |
+|---|---|---|
+| one after another, as in commit 97e65e3, crossings without the readout | 26.7 min | 197 CPU-min |
+| one after another, crossings with the readout and the trim search | 34.3 min | 257 CPU-min |
+| side by side (-j 5 and 3, one readout level at a time), with a buffer configuration of 2 min | 28.1 min | 209 CPU-min |
+| the same, every readout run 20% dearer | 30.1 min | 225 CPU-min |
+| the same, every readout run 20% cheaper | 26.0 min | 191 CPU-min |
+
+The whole CI should take about 28 min on 8 cores, within the 30 min aim with 2 min to spare. The 209 CPU-min alone need 26 min, so most of what is left is CPU, and the shares of -j 4 to 6 for gritta and 3 to 4 for crossings all come within a minute of each other.
+
+### Waste that remains
+
+The plain decks find their dark steady level with benches/steady.control before their main run. In the CI of commit 97e65e3 they ran 932 window runs (608 in 93 gritta decks and 324 in 50 crossings decks), from 3 to 15 a deck, and the most where the temperature is -20 C. A window costs about 2.2 s, and in the settle deck at ss_cold_rclow the search took 11.1 of 17.4 s of CPU (5 windows), so the searches cost about 34 CPU-min in all. The search starts from vdd - 0.35 V at every corner. A start nearer the level would save a good part of that, about 2 min of wall time. It is not changed here, because every plain deck would have to be run again to show its figures unchanged.
