@@ -83,7 +83,7 @@ signoff/crossings.toml now runs the readout and the trim search at its two corne
 | gritta, planted faults | 134 s | the model bench at three corners on two cores, most cores idle |
 
 - A readout run costs more CPU when its core is shared. One level of ss_cold_rclow (46006 iterations, deck of /tmp/cross/readout_ss_cold_rclow) used 119.4 s of CPU pinned alone to one core (taskset) and 135.6 s each with two pinned to one core, 1.14 times as much, with the same iteration count. In the CI each of the 27 readout runs took about 760 s of wall time at four runs a core, about 190 s of CPU each, so the readout at three corners used about 85 CPU-min where about 55 suffice. The trim samples show no such growth (about 16 s each), because their circuit is far smaller than the readout's with its 791 sequencer transistors.
-- The cost of an iteration also follows the machine's load. Alone on its core the same level took 2.59 ms an iteration with the machine at a load of 7, and 1.96 ms in the crossings run below at a load of 4 to 5.
+- The cost of an iteration also follows the machine's load. Alone on its core the same level took 2.59 ms an iteration with the machine at a load of 6 to 8, and 1.96 ms in the crossings run below at a load of 4 to 5.
 - Run one after another, each configuration leaves cores idle at its end, and the faults leave six idle for 2 min.
 
 ### Cheaper iterations
@@ -94,11 +94,11 @@ signoff/crossings.toml now runs the readout and the trim search at its two corne
 
 `make signoff` starts every configuration at once (GNU make -j, output kept together with -O), with `signoff run -j 5` for gritta, `-j 3` for crossings and `-j 1` for the others, and READOUT_JOBS=1. Each readout corner is then one signoff job that runs its nine levels one after another (about 18 min at ss_cold on a busy machine), so the five readout corners start at once on five cores and no core carries several readout runs. The other benches share the remaining cores, and one configuration's tail and gritta's faults run beside the other's work.
 
-`signoff run signoff/crossings.toml -j 3` with READOUT_JOBS=1 on the tree of commit c66cd32 passed in 18 min 27 s of wall time and 54.7 CPU-min (load 4 to 5 from other runs). Its readout corners took 13.4 and 14.1 min, 77 to 96 s a level, and the trim samples 11.7 s each.
+`signoff run signoff/crossings.toml -j 3` with READOUT_JOBS=1 on the tree of commit c66cd32 passed in 18 min 27 s of wall time and 54.7 CPU-min (load 4 to 5 from other runs). Its readout corners took 12.8 and 14.1 min, 77 to 96 s a level, and the trim samples 11.7 s each.
 
 ### Estimate
 
-tools/ci_estimate.py shares the 8 cores among the runs of every configuration in signoff's order, with the run costs above and the growth of a readout run's CPU with the runs on its core. With the arrangement of commit 97e65e3 it gives 26.7 min and 197 CPU-min against the 26 min 40 s and 189 CPU-min measured, and for the crossings run above alone on 3 cores it gives 21.0 min against 18.4 min measured, because it takes every cost from a fully loaded machine.
+tools/ci_estimate.py shares the 8 cores among the runs of every configuration in signoff's order, with the run costs above and the growth of a readout run's CPU with the runs on its core. With the arrangement of commit 97e65e3 it gives 26.7 min and 197 CPU-min against the 26 min 40 s and 189 CPU-min measured, and for the crossings run above alone on 3 cores, with that run's own readout and trim costs, it gives 21.0 min against 18.4 min measured, because its short benches cost what they did on a fully loaded machine.
 
 | Arrangement | Wall | CPU |
 |---|---|---|
@@ -108,7 +108,7 @@ tools/ci_estimate.py shares the 8 cores among the runs of every configuration in
 | the same, every readout run 20% dearer | 30.1 min | 225 CPU-min |
 | the same, every readout run 20% cheaper | 26.0 min | 191 CPU-min |
 
-The whole CI should take about 28 min on 8 cores, within the 30 min aim with 2 min to spare. The 209 CPU-min alone need 26 min, so most of what is left is CPU, and the shares of -j 4 to 6 for gritta and 3 to 4 for crossings all come within a minute of each other.
+The whole CI should take about 28 min on 8 cores, within the 30 min aim with 2 min to spare. The 209 CPU-min alone need 26 min, so most of what is left is CPU. The shares matter: 5 and 3, 6 and 3 or 6 and 4 cores for gritta and crossings give 28.1 to 28.9 min, while 5 and 4 or 7 and 3 give 30.5 min, because one configuration then ends minutes before the other. When a buffer configuration with benches of its own joins, `python3 tools/ci_estimate.py --buffer SECONDS` should be run again with its cost.
 
 ### Waste that remains
 
