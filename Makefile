@@ -5,9 +5,10 @@ CONFIG := signoff/gritta.toml
 RTL := build/rtl
 
 GDS := build/gds
+LEF := build/lef
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings clean
+.PHONY: all rtl flow layout lef picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings clean
 
 all: rtl
 
@@ -25,8 +26,24 @@ $(RTL)/sequencer.spice: $(RTL)/sequencer.v tools/sequencer_spice.py
 flow:
 	tools/flow.sh build/flow
 
-# DRAWN SAMPLING CORE
-layout: $(GDS)/sampling_core.gds
+# DRAWN BLOCKS
+# Each drawn block gets its LEF from its own GDS, with the class and use of each port.
+BLOCKS := sampling_core
+PORTS.sampling_core := col:input:analog h1:output:analog h2:output:analog s1:input:signal s2:input:signal \
+  share:input:signal vdd:inout:power vss:inout:ground
+
+layout: $(BLOCKS:%=$(GDS)/%.gds) lef
+
+lef: $(BLOCKS:%=$(LEF)/%.lef)
+
+$(LEF)/%.lef: $(GDS)/%.gds layout/lef.tcl
+	mkdir -p $(LEF)
+	rm -f $@
+	CELL=$* GDS_FILE=$< LEF_FILE=$@ PORTS="$(PORTS.$*)" \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > $(LEF)/$*.log 2>&1
+	test -s $@ || { echo "lef: $@ was not written, see $(LEF)/$*.log" >&2; exit 1; }
+
+# SAMPLING CORE
 
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
@@ -54,11 +71,21 @@ sequencer-check: rtl
 rtl-bench:
 	$(PYTHON) benches/rtl.py --out build/rtl_bench
 
-# Every configuration in signoff/ is run, even after one fails.
+# Every configuration in signoff/ is run, even after one fails. They run side by side on
+# the cores given below (one by default), and each readout level takes one core of its
+# configuration's share, so every readout corner starts at once and the 8 cores are not
+# asked for several times over (doc/notes/ci-timing.md).
+CONFIGS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CORES.gritta := 5
+CORES.crossings := 3
+SIGNOFF_READOUT_JOBS := 1
+
 signoff: rtl layout
-	status=0; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff-%:
+	READOUT_JOBS=$(SIGNOFF_READOUT_JOBS) $(SIGNOFF) run signoff/$*.toml -j $(or $(CORES.$*),1)
 
 # The sequencer check runs beside signoff, which is the long part.
 check: unit rtl layout
