@@ -26,4 +26,56 @@ foreach {name device width length fingers} {
     gds write $out/$name.gds
 }
 
+# BUFFER
+# Large devices are split into fingers of about 10 um, so each row stays low.
+# The pair, cascode and replica units are single fingers that the script
+# interleaves; netgen merges them back into the schematic's devices.
+foreach {name device width length fingers} {
+    buffer_pair           sky130_fd_pr__pfet_01v8_lvt  9     3.4  1
+    buffer_cascode        sky130_fd_pr__pfet_01v8_lvt  9     2    20
+    buffer_cascode_diode  sky130_fd_pr__pfet_01v8_lvt  9.3   2    1
+    buffer_replica        sky130_fd_pr__pfet_01v8_lvt  9.75  16   1
+    buffer_source         sky130_fd_pr__pfet_01v8      10    4    4
+    buffer_output         sky130_fd_pr__pfet_01v8      10    2    2
+    buffer_dac            sky130_fd_pr__pfet_01v8      1     20   1
+    buffer_inverter_p     sky130_fd_pr__pfet_01v8      0.84  0.15 1
+    buffer_nbias          sky130_fd_pr__nfet_01v8_lvt  10    2    4
+    buffer_mirror         sky130_fd_pr__nfet_01v8_lvt  11    2    5
+    buffer_bleed          sky130_fd_pr__nfet_01v8_lvt  10    2    2
+    buffer_load           sky130_fd_pr__nfet_01v8_lvt  10    1    3
+    buffer_replica_diode  sky130_fd_pr__nfet_01v8_lvt  8     4    1
+    buffer_sink           sky130_fd_pr__nfet_01v8      4     8    1
+    buffer_sink_diode     sky130_fd_pr__nfet_01v8      2     8    1
+    buffer_lsb            sky130_fd_pr__nfet_01v8      2     20   1
+    buffer_inverter_n     sky130_fd_pr__nfet_01v8      0.42  0.15 1
+    buffer_steer          sky130_fd_pr__nfet_01v8      0.42  0.5  1
+} {
+    load $name
+    box 0 0 0 0
+    magic::gencell sky130::$device x$name w $width l $length nf $fingers m 1 \
+        guard 1 full_metal 1 topc 1 botc 0
+    select top cell
+    expand
+    gds write $out/$name.gds
+}
+
+# Poly resistors as snakes of an even number of bars, so both ends sit at the bottom.
+# Length is a bar's. Magic extracts about 4 um less than the bars add up to, so each
+# bar is lengthened until the extracted length is the schematic's.
+foreach {name length bars} {
+    buffer_res_5        4.5     2
+    buffer_res_spacing  12.165  2
+    buffer_res_107      27.69   4
+    buffer_res_214      27.155  8
+    buffer_res_535      26.88   20
+} {
+    load $name
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 x$name w 0.35 l $length \
+        nx $bars snake 1 m 1 guard 1
+    select top cell
+    expand
+    gds write $out/$name.gds
+}
+
 quit -noprompt
