@@ -25,20 +25,29 @@ $(RTL)/sequencer.spice: $(RTL)/sequencer.v tools/sequencer_spice.py
 flow:
 	tools/flow.sh build/flow
 
-# DRAWN SAMPLING CORE
-layout: $(GDS)/sampling_core.gds
+# DRAWN SAMPLING CORE AND BUFFER
+layout: $(GDS)/sampling_core.gds $(GDS)/buffer.gds
 
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $@ 2>&1
 	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42; do \
 	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
+	for device in buffer_pair buffer_cascode buffer_cascode_diode buffer_replica buffer_source \
+	  buffer_output buffer_dac buffer_inverter_p buffer_nbias buffer_mirror buffer_bleed buffer_load \
+	  buffer_replica_diode buffer_sink buffer_sink_diode buffer_lsb buffer_inverter_n buffer_steer \
+	  buffer_res_5 buffer_res_spacing buffer_res_107 buffer_res_214 buffer_res_535; do \
+	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
 
 $(GDS)/sampling_core.gds: layout/sampling_core.py $(GDS)/devices/devices.log
 	$(PYTHON) layout/sampling_core.py --out $@
 
+$(GDS)/buffer.gds: layout/buffer.py $(GDS)/devices/devices.log
+	$(PYTHON) layout/buffer.py --out $@
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py $(GDS)/sampling_core.gds doc/sampling_core.png
+	$(PYTHON_EXE) layout/picture.py $(GDS)/buffer.gds doc/buffer.png
 
 # SIZING TABLES
 tables:

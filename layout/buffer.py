@@ -183,9 +183,9 @@ class Row:
                     middle = x + (ex0 + ex1) / 2
                     rect(cell, "met1", middle - 0.13, self.y + ey0 + 0.03,
                          middle + 0.13, self.y + ey1 - 0.03)
-                    count = int((ey1 - ey0 - 0.4) / 0.34) + 1
+                    count = int((ey1 - ey0 - 0.4) / 0.36) + 1
                     for step in range(count):
-                        square(cell, "mcon", middle, self.y + ey0 + 0.2 + step * 0.34, 0.17)
+                        square(cell, "mcon", middle, self.y + ey0 + 0.2 + step * 0.36, 0.17)
                 for net, ((ex0, _), (ex1, ey1)) in zip(nets, device.ends):
                     stub("lower", net, x + (ex0 + ex1) / 2, self.y + ey1 - 0.03)
                 bulk = nets[2]
@@ -366,7 +366,7 @@ def build():
         reach[upper].append(upper_y)
         tab = x0 + side + 1.2
         for step in range(3):
-            via3(top, tab, lower_y - 0.3 + step * 0.3)
+            via3(top, tab, lower_y - 0.4 + step * 0.4)
         rect(top, "met4", tab - 0.25, lower_y - STRAP / 2, spine_x[lower] + 0.2, lower_y + STRAP / 2)
         via3(top, spine_x[lower], lower_y)
         reach[lower].append(lower_y)

@@ -20,10 +20,10 @@ XMNB nbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.5
 XMND nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.05 uA/um, the density of the first-stage load
 
 * INPUT PAIR
+* The kit has no model for an n-well to substrate junction. The extraction gives each well's
+* (0.12 fF/um2 of its area), so the schematic carries none.
 XM1 drain1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=54 l=3.4 ad=15.66 as=15.66 pd=108.6 ps=108.6 $ 6.6 uA, gm/ID 11.6 at tt; area of the first cut for sigma 1.1 mV, W/L 16 leaves VSG 0.41 V at ff_hot for the 0.15 V bottom
 XM2 drain2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=54 l=3.4 ad=15.66 as=15.66 pd=108.6 ps=108.6 $ matched to XM1
-* Estimate of the n-well to substrate junction of the pair (about 620 um2 and 120 um of edge); the kit has no model for it.
-Cwell tail vss 0.1p
 
 * BOOTSTRAPPED CASCODE
 * The cascode gate sits a resistor drop and one diode below the tail, so drain1 and drain2 follow the input
@@ -35,10 +35,6 @@ XMC2 mirror cascode drain2 drain2 sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 
 XRSH tail shift vss sky130_fd_pr__res_high_po_0p35 l=214 $ about 200 kOhm, 0.2 V at 1 uA; the pair VSD comes out 0.28 V at tt
 XMCD cascode cascode shift shift sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18 $ replica of XMC1 at its current density, so its VSG cancels
 XMSK cascode nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA bleed in weak inversion, saturated down to 0.1 V
-* Estimates of the three small n-wells (about 330, 330 and 70 um2 with their edges).
-Cwell_cascode1 drain1 vss 0.06p
-Cwell_cascode2 drain2 vss 0.06p
-Cwell_shift shift vss 0.015p
 * Without XCB a falling input step left the cascode gate behind for about 0.3 us and cut the pair off.
 XCB tail cascode sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF across the shift, so the cascode gate follows a step at once
 
@@ -82,8 +78,6 @@ XCC zero out sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF, GBW near 2 MHz for a
 * current difference follows gm of the input pair over temperature.
 XMRA sense_a replica_low replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ W/L per uA of XM1; 624 um2 brings sigma near 0.6 mV, 1.4% of the spacing
 XMRB sense_b replica_high replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=39 l=16 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMRA
-* Estimate of the replica n-well junction (about 1600 um2 and 170 um of edge).
-Cwell_replica replica_tail vss 0.24p
 * The spacing is the reference current times XRSA to XRSD, so it follows their ratio to the resistor
 * of the chip's bias generator, which is the same high_po kind, and not their absolute value.
 XRSA replica_high spacing_a vss sky130_fd_pr__res_high_po_0p35 l=20.3 $ spacing unit, about 21.2 kOhm; two in series, two strings in parallel, for 0.5% matching
