@@ -111,7 +111,8 @@ class Row:
     right end, bulk) for a resistor. first: nets that take the first tracks of a channel.
     """
 
-    def __init__(self, devices, placed, first=()):
+    def __init__(self, devices, placed, first=(), well_above=False):
+        self.well_above = well_above
         self.items = []
         x, previous = 0.0, None
         for name, nets in placed:
@@ -201,6 +202,11 @@ class Row:
             square(cell, "mcon", ring, self.y, 0.17)
             stub("lower", bulk, ring, self.y + 0.2)
 
+        if self.well_above:
+            (first, first_x, _), (last, last_x, _) = self.items[0], self.items[-1]
+            rect(cell, "nwell", first_x + first.x0, self.y + self.top - 0.1,
+                 last_x + last.x1, self.y + self.above() + 2.0)
+
 
 # FLOORPLAN
 PAIR_A = ("tail", "inp", "drain1", "tail")        # XM1 finger
@@ -283,13 +289,11 @@ def rows(devices):
     pair += [("buffer_pair", PAIR_A if code == "A" else PAIR_B) for code in "ABBAABBAABBA"]
     pair += [("buffer_pair", PAIR_DUMMY)]
 
-    # The input track runs between inn and tail, both of which follow the input.
-    placed = ([resistors, trim, nmos] + lsb + array + [bias, sources, replica, cascode]
-              + [(pair, ("inn", "inp", "tail"))])
-    built = []
-    for entry in placed:
-        items, first = entry if isinstance(entry, tuple) else (entry, ())
-        built.append(Row(devices, items, first))
+    # The input track runs between inn and tail, and the pair's well reaches under the
+    # gate channel, so the input wiring faces nets that follow the input and not vss.
+    built = [Row(devices, items) for items in
+             [resistors, trim, nmos] + lsb + array + [bias, sources, replica, cascode]]
+    built.append(Row(devices, pair, ("inn", "inp", "tail"), well_above=True))
     return built
 
 
