@@ -17,6 +17,7 @@ GRID = 0.005
 
 # ROWS
 TRACK_PITCH = 0.6
+ARRAY_PITCH = 1.2     # trim array channels
 TRACK_WIDTH = 0.3
 CLEAR = 0.9           # device edge to its first track
 ROW_SPACE = 1.2       # last track of a row to the first of the next
@@ -111,8 +112,9 @@ class Row:
     right end, bulk) for a resistor. first: nets that take the first tracks of a channel.
     """
 
-    def __init__(self, devices, placed, first=(), well_above=False):
+    def __init__(self, devices, placed, first=(), well_above=False, pitch=TRACK_PITCH):
         self.well_above = well_above
+        self.pitch = pitch
         self.items = []
         x, previous = 0.0, None
         for name, nets in placed:
@@ -155,14 +157,14 @@ class Row:
 
     def track_y(self, channel, net):
         if channel == "upper":
-            return self.y + self.top + CLEAR + self.upper[net] * TRACK_PITCH
-        return self.y + self.bottom - CLEAR - self.lower[net] * TRACK_PITCH
+            return self.y + self.top + CLEAR + self.upper[net] * self.pitch
+        return self.y + self.bottom - CLEAR - self.lower[net] * self.pitch
 
     def above(self):
-        return self.top + CLEAR + (len(self.upper) - 1) * TRACK_PITCH if self.upper else self.top
+        return self.top + CLEAR + (len(self.upper) - 1) * self.pitch if self.upper else self.top
 
     def below(self):
-        return -self.bottom + CLEAR + (len(self.lower) - 1) * TRACK_PITCH
+        return -self.bottom + CLEAR + (len(self.lower) - 1) * self.pitch
 
     def draw(self, cell, taps):
         """Draws the devices and their stubs; taps collects each track's points by (channel, net)."""
@@ -291,8 +293,11 @@ def rows(devices):
 
     # The input track runs between inn and tail, and the pair's well reaches under the
     # gate channel, so the input wiring faces nets that follow the input and not vss.
-    built = [Row(devices, items) for items in
-             [resistors, trim, nmos] + lsb + array + [bias, sources, replica, cascode]]
+    # The trim buses hang on mirror and stage1 through the switches, so their tracks
+    # are spaced wider to keep the first stage's nodes light.
+    built = [Row(devices, items) for items in [resistors, trim, nmos] + lsb]
+    built += [Row(devices, items, pitch=ARRAY_PITCH) for items in array]
+    built += [Row(devices, items) for items in [bias, sources, replica, cascode]]
     built.append(Row(devices, pair, ("inn", "inp", "tail"), well_above=True))
     return built
 
