@@ -61,13 +61,14 @@ foreach {name device width length fingers} {
 
 # Poly resistors as snakes of an even number of bars, so both ends sit at the bottom.
 # Length is a bar's. Magic extracts about 4 um less than the bars add up to, so each
-# bar is lengthened until the extracted length is the schematic's.
+# bar is lengthened until the extracted length is within 0.2% of the schematic's.
+# Keep lengths on a 0.01 um grid: the generator rounds other values unevenly.
 foreach {name length bars} {
-    buffer_res_5        4.5     2
-    buffer_res_spacing  12.165  2
+    buffer_res_5        4.51    2
+    buffer_res_spacing  12.16   2
     buffer_res_107      27.69   4
-    buffer_res_214      27.155  8
-    buffer_res_535      26.88   20
+    buffer_res_214      27.16   8
+    buffer_res_535      26.84   20
 } {
     load $name
     box 0 0 0 0
