@@ -112,7 +112,8 @@ class Row:
     right end, bulk) for a resistor. first: nets that take the first tracks of a channel.
     """
 
-    def __init__(self, devices, placed, first=(), well_above=False, pitch=TRACK_PITCH):
+    def __init__(self, devices, placed, first=(), well_above=False, pitch=TRACK_PITCH, name=""):
+        self.name = name
         self.well_above = well_above
         self.pitch = pitch
         self.items = []
@@ -295,19 +296,22 @@ def rows(devices):
     # gate channel, so the input wiring faces nets that follow the input and not vss.
     # The trim buses hang on mirror and stage1 through the switches, so their tracks
     # are spaced wider to keep the first stage's nodes light.
-    built = [Row(devices, items) for items in [resistors, trim, nmos] + lsb]
+    built = [Row(devices, resistors), Row(devices, trim), Row(devices, nmos, name="nmos")]
+    built += [Row(devices, items) for items in lsb]
     built += [Row(devices, items, pitch=ARRAY_PITCH) for items in array]
-    built += [Row(devices, items) for items in [bias, sources, replica, cascode]]
+    built += [Row(devices, bias), Row(devices, sources, name="sources"),
+              Row(devices, replica, name="replica"), Row(devices, cascode)]
     built.append(Row(devices, pair, ("inn", "inp", "tail"), well_above=True))
     return built
 
 
-# Capacitors: side of capm, top plate, bottom plate, from the bottom up
-CAPACITORS = [(53, "zero", "out"),            # XCC
-              (32, "stage1", "out_gate"),     # XCAB
-              (32, "tail", "cascode"),        # XCB
-              (32, "bias", "vdd"),            # XCF
-              (25, "sink_gate", "vss")]       # XCG
+# Capacitors: side of capm, top plate, bottom plate, and the heights of the top and
+# bottom plate straps as fractions of the side
+CAPACITORS = {"XCC": (53, "zero", "out", 0.9, 0.7),
+              "XCAB": (32, "stage1", "out_gate", 0.75, 0.25),
+              "XCG": (25, "sink_gate", "vss", 0.75, 0.25),
+              "XCF": (32, "bias", "vdd", 0.38, 0.2),
+              "XCB": (32, "tail", "cascode", 0.75, 0.25)}
 PORTS = ["inp", "inn", "out", "ib", "trim0", "trim1", "trim2", "trim3", "trim4", "vdd", "vss"]
 
 
@@ -347,7 +351,7 @@ def build():
     count = {}
     for _, _, net in taps:
         count[net] = count.get(net, 0) + 1
-    for _, upper, lower in CAPACITORS:
+    for _, upper, lower, _, _ in CAPACITORS.values():
         for net in (upper, lower):
             count[net] = count.get(net, 0) + 2
     spines = [net for net in count if count[net] > 1]
@@ -363,23 +367,36 @@ def build():
         rect(top, "met2", min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
 
     # CAPACITORS
-    right = min(spine_x.values()) - SPINE_WIDTH / 2 - 3.0 - PLATE_MARGIN
-    y = placed[0].y + placed[0].bottom
-    for side, upper, lower in CAPACITORS:
-        x0 = right - side
-        mim(top, x0, y, side)
-        upper_y, lower_y = y + 0.75 * side, y + 0.25 * side
-        rect(top, "met4", x0 + side - PLATE_INSET - 1.0, upper_y - STRAP / 2,
-             spine_x[upper] + 0.2, upper_y + STRAP / 2)
+    # Each sits beside rows that end short of the array, where no track runs, and its
+    # straps run left on met4 to the spines at heights that no other capacitor takes.
+    # XCAB sits under XCC's straps, and XCF's straps pass under XCB.
+    edge = max(x + device.x1 for row in placed for device, x, _ in row.items[-1:])
+    named = {row.name: row for row in placed}
+
+    def box(capacitor):
+        return CAPACITORS[capacitor][0] + 2 * PLATE_MARGIN
+
+    floor = placed[0].y - placed[0].below()
+    corner = {"XCC": (edge - box("XCC"), floor),
+              "XCAB": (edge - box("XCC") - 1.0 - box("XCAB"), floor),
+              "XCG": (edge - box("XCG"), named["nmos"].y - named["nmos"].below()),
+              "XCF": (edge - box("XCF"), named["sources"].y - named["sources"].below()),
+              "XCB": (edge - box("XCF") - 3.0 - box("XCB"),
+                      named["replica"].y - named["replica"].below())}
+    for capacitor, (side, upper, lower, upper_at, lower_at) in CAPACITORS.items():
+        x0, y0 = (v + PLATE_MARGIN for v in corner[capacitor])
+        mim(top, x0, y0, side)
+        upper_y, lower_y = y0 + upper_at * side, y0 + lower_at * side
+        rect(top, "met4", x0 + PLATE_INSET + 1.0, upper_y - STRAP / 2,
+             spine_x[upper] - 0.2, upper_y + STRAP / 2)
         via3(top, spine_x[upper], upper_y)
         reach[upper].append(upper_y)
-        tab = x0 + side + 1.2
+        tab = x0 - 1.2
         for step in range(3):
             via3(top, tab, lower_y - 0.4 + step * 0.4)
-        rect(top, "met4", tab - 0.25, lower_y - STRAP / 2, spine_x[lower] + 0.2, lower_y + STRAP / 2)
+        rect(top, "met4", tab + 0.25, lower_y - STRAP / 2, spine_x[lower] - 0.2, lower_y + STRAP / 2)
         via3(top, spine_x[lower], lower_y)
         reach[lower].append(lower_y)
-        y += side + 2 * PLATE_MARGIN + 1.0
 
     for net, ys in reach.items():
         x = spine_x[net]
