@@ -28,9 +28,11 @@ flow:
 
 # DRAWN BLOCKS
 # Each drawn block gets its LEF from its own GDS, with the class and use of each port.
-BLOCKS := sampling_core
+BLOCKS := sampling_core buffer
 PORTS.sampling_core := col:input:analog h1:output:analog h2:output:analog s1:input:signal s2:input:signal \
   share:input:signal vdd:inout:power vss:inout:ground
+PORTS.buffer := inp:input:analog inn:input:analog out:output:analog ib:input:analog trim0:input:signal \
+  trim1:input:signal trim2:input:signal trim3:input:signal trim4:input:signal vdd:inout:power vss:inout:ground
 
 layout: $(BLOCKS:%=$(GDS)/%.gds) lef
 
@@ -43,19 +45,28 @@ $(LEF)/%.lef: $(GDS)/%.gds layout/lef.tcl
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > $(LEF)/$*.log 2>&1
 	test -s $@ || { echo "lef: $@ was not written, see $(LEF)/$*.log" >&2; exit 1; }
 
-# SAMPLING CORE
+# DEVICES, SAMPLING CORE AND BUFFER
 
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $@ 2>&1
 	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42; do \
 	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
+	for device in buffer_pair buffer_cascode buffer_cascode_diode buffer_replica buffer_source \
+	  buffer_output buffer_dac buffer_inverter_p buffer_nbias buffer_mirror buffer_bleed buffer_load \
+	  buffer_replica_diode buffer_sink buffer_sink_diode buffer_lsb buffer_inverter_n buffer_steer \
+	  buffer_res_5 buffer_res_spacing buffer_res_107 buffer_res_214 buffer_res_535; do \
+	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
 
 $(GDS)/sampling_core.gds: layout/sampling_core.py $(GDS)/devices/devices.log
 	$(PYTHON) layout/sampling_core.py --out $@
 
+$(GDS)/buffer.gds: layout/buffer.py $(GDS)/devices/devices.log
+	$(PYTHON) layout/buffer.py --out $@
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py $(GDS)/sampling_core.gds doc/sampling_core.png
+	$(PYTHON_EXE) layout/picture.py $(GDS)/buffer.gds doc/buffer.png
 
 # SIZING TABLES
 tables:
