@@ -457,7 +457,7 @@ def build():
 
     # XCBAL, its bottom plate wide enough to reach the vss spine with no met3 edge
     # nearer the capm than 1.34 um
-    mim(top, HELD_X - 0.75, BALANCE_Y - 0.75, 1.5, 1.5)
+    mim(top, HELD_X - 0.95, BALANCE_Y - 0.95, 1.9, 1.9)
     rect(top, "met3", VSS_X, BALANCE_Y - 2.15, ARRAY_X - TAB, BALANCE_Y + 2.15)
 
     # Supplies and the column

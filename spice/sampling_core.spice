@@ -17,7 +17,7 @@ XC2D h2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ same unit
 * BALANCE
 * The shared level sees the buffer's input on the C2 side only, so C1 carries a
 * matching capacitance and the DC level no longer moves with the swing.
-XCBAL h1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5.6 fF, the buffer's input of 3.8 to 4.8 fF over the corners and the 1.3 fF more wiring that C2 has
+XCBAL h1 vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ about 8.7 fF, for the buffer's input and the wiring that the drawn buffer adds on its input, and the 1.3 fF more wiring that C2 has
 
 * DUMMY RING
 * Both plates are tied to vss, as drawn around the eight active units.
