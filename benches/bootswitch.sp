@@ -20,20 +20,31 @@ Vcolumn source 0 PWL(0 0.45 1.5u 0.45 {1.5u+edge} 0.15 4u 0.15 {4u+edge} 0.45
 Rcolumn source col 10k
 Cline col 0 1p
 
-* CLOCK
-Vclock clock_source 0 PWL(0 0 0.2u 0 {0.2u+edge} {vdd} 1.2u {vdd} {1.2u+edge} 0
-+ 2u 0 {2u+edge} {vdd} 3u {vdd} {3u+edge} 0
-+ 4u 0 {4u+edge} {vdd} 5u {vdd} {5u+edge} 0
-+ 6u 0 {6u+edge} {vdd} 7u {vdd} {7u+edge} 0
-+ 28u 0 {28u+edge} {vdd} 29u {vdd} {29u+edge} 0
-+ 50u 0 {50u+edge} {vdd} 51u {vdd} {51u+edge} 0
-+ 52u 0 {52u+edge} {vdd} 53u {vdd} {53u+edge} 0
-+ 54u 0 {54u+edge} {vdd} 55u {vdd} {55u+edge} 0
-+ 76u 0 {76u+edge} {vdd} 77u {vdd} {77u+edge} 0
-+ 100u 0 {100u+edge} {vdd} 101u {vdd} {101u+edge} 0
-+ 104u 0 {104u+edge} {vdd} 105u {vdd} {105u+edge} 0
-+ 108u 0 {108u+edge} {vdd} 109u {vdd} {109u+edge} 0)
-Rclock clock_source clk 1k
+* SEQUENCER OUTPUT
+* s1 and s2 each leave a dfrtp_1 of the synthesised sequencer and also drive A1 of
+* an a21o_1 there, so this one flop and load stand for both. The data runs 50 ns
+* ahead of the clock edge that takes it, so the switch closes and opens at the same
+* times as the bench's earlier clock. Less wire gives the faster edge, so the
+* estimate is that of a sequencer placed beside the core.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param lead=50n
+Vsequencer_clock sequencer_clock 0 PULSE(0 {vdd} 100n 0.2n 0.2n 49.8n 100n)
+Vreset reset 0 PWL(0 0 20n 0 21n {vdd})
+Vdata data 0 PWL(0 0 {0.2u-lead} 0 {0.2u-lead+edge} {vdd} {1.2u-lead} {vdd} {1.2u-lead+edge} 0
++ {2u-lead} 0 {2u-lead+edge} {vdd} {3u-lead} {vdd} {3u-lead+edge} 0
++ {4u-lead} 0 {4u-lead+edge} {vdd} {5u-lead} {vdd} {5u-lead+edge} 0
++ {6u-lead} 0 {6u-lead+edge} {vdd} {7u-lead} {vdd} {7u-lead+edge} 0
++ {28u-lead} 0 {28u-lead+edge} {vdd} {29u-lead} {vdd} {29u-lead+edge} 0
++ {50u-lead} 0 {50u-lead+edge} {vdd} {51u-lead} {vdd} {51u-lead+edge} 0
++ {52u-lead} 0 {52u-lead+edge} {vdd} {53u-lead} {vdd} {53u-lead+edge} 0
++ {54u-lead} 0 {54u-lead+edge} {vdd} {55u-lead} {vdd} {55u-lead+edge} 0
++ {76u-lead} 0 {76u-lead+edge} {vdd} {77u-lead} {vdd} {77u-lead+edge} 0
++ {100u-lead} 0 {100u-lead+edge} {vdd} {101u-lead} {vdd} {101u-lead+edge} 0
++ {104u-lead} 0 {104u-lead+edge} {vdd} {105u-lead} {vdd} {105u-lead+edge} 0
++ {108u-lead} 0 {108u-lead+edge} {vdd} {109u-lead} {vdd} {109u-lead+edge} 0)
+Xflop sequencer_clock data reset vss vss vdd vdd clk sky130_fd_sc_hd__dfrtp_1
+Xnext clk vdd vss vss vss vdd vdd next sky130_fd_sc_hd__a21o_1 $ A1 passes to X, as when s1 holds
+Cwire clk 0 5f $ wire estimate, about 25 um
 
 * SWITCH AND HOLD NODE
 Xboot col switched clk vdd vss bootswitch
@@ -52,8 +63,22 @@ Cbuffer buffer_in 0 5f $ buffer input estimate
 optran 1 1 1 0 10u 0
 .include benches/steady.control
 save v(col) v(hold) v(clk) v(vdd) v(vss) i(vprobe) v(xboot.gate) v(xboot.top) v(xboot.bottom) v(xboot.pgate)
-+ v(xboot.clkn) v(xboot.clkf) v(xboot.delay1) v(xboot.delay2) v(xboot.clkb)
++ v(xboot.clkr) v(xboot.clkn) v(xboot.clkf) v(xboot.delay1) v(xboot.delay2) v(xboot.clkb)
 tran 1n 110u
+
+* SEQUENCER EDGES
+* 10 to 90% at the flop's output, on the first closing and opening
+let clk_low = 0.1*v(vdd)[0]
+let clk_high = 0.9*v(vdd)[0]
+set clk_low_text = "$&clk_low"
+set clk_high_text = "$&clk_high"
+meas tran clk_rise_start when v(clk)=$clk_low_text rise=1
+meas tran clk_rise_end when v(clk)=$clk_high_text rise=1
+meas tran clk_fall_start when v(clk)=$clk_high_text fall=1
+meas tran clk_fall_end when v(clk)=$clk_low_text fall=1
+let clk_rise_ps = 1e12*(clk_rise_end - clk_rise_start)
+let clk_fall_ps = 1e12*(clk_fall_end - clk_fall_start)
+print clk_rise_ps clk_fall_ps
 
 * TRACKING
 meas tran hold_low find v(hold) at=3u
@@ -91,11 +116,12 @@ let down = spread(v(xboot.gate), v(xboot.pgate), v(xboot.bottom), v(xboot.bottom
 let top = spread(v(xboot.top), v(xboot.pgate), v(xboot.gate), v(xboot.top))
 let pgate = max(spread(v(xboot.pgate), v(xboot.clkf), v(vdd), v(vdd)), spread(v(xboot.pgate), v(xboot.clkf), v(xboot.bottom), v(vss)))
 let well = abs(v(vdd) - v(xboot.bottom))
-let buffer = max(spread(v(clk), v(xboot.clkn), v(vdd), v(vss)), spread(v(xboot.clkn), v(xboot.clkf), v(vdd), v(vss)))
+let input_stage = spread(v(clk), v(xboot.clkr), v(vss), v(vss))
+let buffer = max(spread(v(xboot.clkr), v(xboot.clkn), v(vdd), v(vss)), spread(v(xboot.clkn), v(xboot.clkf), v(vdd), v(vss)))
 let buffer = max(buffer, max(spread(v(xboot.clkf), v(xboot.delay1), v(vdd), v(vss)), spread(v(xboot.delay1), v(xboot.delay2), v(vdd), v(vss))))
 let buffer = max(buffer, spread(v(xboot.delay2), v(xboot.clkb), v(vdd), v(vss)))
 let worst = max(max(max(sample, boot_cap), max(charge, bottom)), max(max(input, down), max(top, pgate)))
-let worst = max(worst, max(well, buffer))
+let worst = max(worst, max(well, max(buffer, input_stage)))
 let sample_v = vecmax(sample)
 let boot_cap_v = vecmax(boot_cap)
 let charge_v = vecmax(charge)
@@ -106,8 +132,9 @@ let top_v = vecmax(top)
 let pgate_v = vecmax(pgate)
 let well_v = vecmax(well)
 let buffer_v = vecmax(buffer)
+let input_stage_v = vecmax(input_stage)
 let max_terminal_v = vecmax(worst)
-print sample_v boot_cap_v charge_v bottom_v input_v down_v top_v pgate_v well_v buffer_v
+print sample_v boot_cap_v charge_v bottom_v input_v down_v top_v pgate_v well_v buffer_v input_stage_v
 print max_terminal_v
 
 * Summed over every closing, so a long overstress shows even where its peak is low.

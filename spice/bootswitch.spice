@@ -18,6 +18,10 @@ XMTOP top pgate gate top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMPGP pgate clkf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so clkf kicks pgate least
 XMPGN pgate clkf bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps pgate on the bottom plate while tracking
 
+* INPUT STAGE
+XRIN clk clkr vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm
+XMCIN vss clkr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 136 fF of gate load
+
 * CLOCK BUFFER
 * clkb lags pgate by 1.3 to 2.5 ns over the corners. The gate rises before
 * the bottom plate is released, so the hold node meets the column under the
@@ -26,8 +30,8 @@ XMPGN pgate clkf bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * floats below vss. The delay stages are slowed by gate loads rather than long
 * channels, because a slow stage behind a fast edge kicks its output well past
 * the rails.
-XMI1P clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
-XMI1N clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
+XMI1P clkn clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
+XMI1N clkn clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
 XMI2P clkf clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit inverter
 XMI2N clkf clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit inverter
 XMI3P delay1 clkf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the unit, so its gate loads clkf against the kick from clkn
