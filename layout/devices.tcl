@@ -26,4 +26,14 @@ foreach {name device width length fingers} {
     gds write $out/$name.gds
 }
 
+# BOOTSWITCH INPUT STAGE
+# XRIN in the generator's own guard ring; XMCIN is nfet_4_l4 above
+load res_high_5
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xres_high_5 w 0.35 l 5 m 1 nx 1 \
+    guard 1 full_metal 1
+select top cell
+expand
+gds write $out/res_high_5.gds
+
 quit -noprompt

@@ -130,6 +130,23 @@ class Device:
         self.ring_x = (left[0][0] + left[1][0]) / 2
 
 
+class Resistor:
+    """A poly resistor from the kit's generator, upright, with its two heads and its guard ring."""
+
+    def __init__(self, library, name):
+        source = gdstk.read_gds(DEVICES / f"{name}.gds")
+        self.cell = next(c for c in source.cells if c.name.startswith("sky130_fd_pr__"))
+        library.add(self.cell)
+        heads = sorted((p.bounding_box() for p in self.cell.polygons
+                        if (p.layer, p.datatype) == LAYER["met1"]), key=lambda b: b[0][1])
+        self.bottom, self.top = heads[0], heads[-1]
+        taps = [p.bounding_box() for p in self.cell.polygons
+                if (p.layer, p.datatype) == LAYER["tap"]]
+        sides = [b for b in taps if b[1][0] - b[0][0] < b[1][1] - b[0][1]]
+        left = min(sides, key=lambda b: b[0][0])
+        self.ring_x = (left[0][0] + left[1][0]) / 2
+
+
 def track_y(channel, index):
     offset = CHANNEL_START + index * TRACK_PITCH
     return offset if channel == "upper" else -offset
@@ -200,8 +217,9 @@ def draw_row(cell, devices, placed, upper, lower, links, extra):
 # XMIN and XMDOWN sit in a p-well of their own on the bottom plate, inside a deep
 # n-well that keeps 4.5 um from every other n-well.
 BOOTSWITCH = [
-    ("nfet_0p42", 0.0, "vss", "clk", "clkn", "vss"),          # XMI1N
-    ("pfet_0p84", 3.0, "vdd", "clk", "clkn", "vdd"),          # XMI1P
+    ("nfet_4_l4", -5.0, "vss", "clkr", "vss", "vss"),         # XMCIN
+    ("nfet_0p42", 0.0, "vss", "clkr", "clkn", "vss"),         # XMI1N
+    ("pfet_0p84", 3.0, "vdd", "clkr", "clkn", "vdd"),         # XMI1P
     ("nfet_0p42", 6.0, "vss", "clkn", "clkf", "vss"),         # XMI2N
     ("pfet_0p84", 9.0, "vdd", "clkn", "clkf", "vdd"),         # XMI2P
     ("nfet_0p84", 12.0, "vss", "clkf", "delay1", "vss"),      # XMI3N
@@ -221,7 +239,7 @@ BOOTSWITCH = [
     ("pfet_1", 70.9, "gate", "pgate", "top", "top"),          # XMTOP
     ("pfet_1", 74.4, "top", "gate", "vdd", "top"),            # XMCHG
 ]
-BOOTSWITCH_UPPER = {"clk": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
+BOOTSWITCH_UPPER = {"clkr": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
                     "clkb": 5, "pgate": 6, "gate": 7}
 # vss is outermost, so it faces the share switch's tracks
 BOOTSWITCH_LOWER = {"vdd": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4, "clkb": 5,
@@ -230,6 +248,9 @@ BOOTSWITCH_LOWER = {"vdd": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4, "c
 BOOTSWITCH_LINKS = [("clkn", 4.5), ("clkf", 10.5), ("delay1", 16.3), ("delay2", 33.5),
                     ("clkb", 46.8), ("pgate", 53.0), ("gate", 65.8)]
 POCKET = (56.8, -4.0, 65.2, 4.0)    # deep n-well around XMIN and XMDOWN
+RESISTOR = "res_high_5"               # XRIN, upright left of XMCIN
+RESISTOR_X = -10.0
+PORT_Y = -3.6                         # clk on the lower head, clear of the vdd track
 BOOST_X = 78.4                        # centre of the 4 um boot capacitor
 
 # SHARE SWITCH
@@ -303,11 +324,26 @@ def draw_boost(cell):
     return [("lower", "bottom", x - 1.0), ("lower", "top", x + 1.0)]
 
 
-def bootswitch_row(library, devices):
+def draw_input_resistor(cell, resistor):
+    """XRIN: clkr from the upper head, the clk port on the lower head, the ring to vss."""
+    x = RESISTOR_X
+    cell.add(gdstk.Reference(resistor.cell, (x, 0)))
+    via1(cell, x, track_y("upper", BOOTSWITCH_UPPER["clkr"]))
+    via1(cell, x, PORT_Y)
+    rect(cell, "met2", x - 0.3, PORT_Y - 0.15, x + 0.3, PORT_Y + 0.15)
+    ring = x + resistor.ring_x
+    vss_y = track_y("lower", BOOTSWITCH_LOWER["vss"])
+    square(cell, "mcon", ring, 0, 0.17)
+    rect(cell, "met1", ring - STUB_WIDTH / 2, vss_y, ring + STUB_WIDTH / 2, 0.2)
+    via1(cell, ring, vss_y)
+    return [("upper", "clkr", x), ("lower", "vss", ring)]
+
+
+def bootswitch_row(library, devices, resistor):
     cell = library.new_cell("bootswitch_row")
     tap_x = draw_pocket(cell)
-    extra = draw_boost(cell) + [
-        ("lower", "vdd", tap_x), ("upper", "clk", -1.7), ("lower", "in", COL_X),
+    extra = draw_boost(cell) + draw_input_resistor(cell, resistor) + [
+        ("lower", "vdd", tap_x), ("lower", "in", COL_X),
         ("lower", "vdd", VDD_X), ("lower", "vss", VSS_X), ("lower", "out", HELD_X)]
     draw_row(cell, devices, BOOTSWITCH, BOOTSWITCH_UPPER, BOOTSWITCH_LOWER,
              BOOTSWITCH_LINKS, extra)
@@ -434,7 +470,7 @@ def build():
     library = gdstk.Library("sampling_core")
     devices = {name: Device(library, name) for name in
                sorted({placed[0] for placed in BOOTSWITCH + SHARE_SWITCH})}
-    switch = bootswitch_row(library, devices)
+    switch = bootswitch_row(library, devices, Resistor(library, RESISTOR))
     sharing = share_row(library, devices)
     top = library.new_cell("sampling_core")
     top.add(gdstk.Reference(switch, (0, ROW_Y)))
@@ -487,9 +523,8 @@ def build():
     label(top, "met3", "vss", VSS_X, 0)
     label(top, "met4", "h1", HELD_X, a_y)
     label(top, "met4", "h2", HELD_X, b_y)
-    clk_y = track_y("upper", BOOTSWITCH_UPPER["clk"])
-    label(top, "met2", "s1", -1.8, ROW_Y + clk_y)
-    label(top, "met2", "s2", -1.8, -ROW_Y - clk_y)
+    label(top, "met2", "s1", RESISTOR_X, ROW_Y + PORT_Y)
+    label(top, "met2", "s2", RESISTOR_X, -ROW_Y - PORT_Y)
     label(top, "met2", "share", -1.8, SHARE_Y + track_y("upper", SHARE_UPPER["share"]))
     return library
 
