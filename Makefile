@@ -31,7 +31,7 @@ layout: $(GDS)/sampling_core.gds
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $@ 2>&1
-	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42 res_high_5; do \
+	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42 nfet_1_l1 res_high_5; do \
 	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
 
 $(GDS)/sampling_core.gds: layout/sampling_core.py $(GDS)/devices/devices.log

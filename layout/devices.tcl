@@ -27,7 +27,15 @@ foreach {name device width length fingers} {
 }
 
 # BOOTSWITCH INPUT STAGE
-# XRIN in the generator's own guard ring; XMCIN is nfet_4_l4 above
+# XMCIN is nfet_4_l4 above, and XRIN keeps the generator's own guard ring
+load nfet_1_l1
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xnfet_1_l1 w 1 l 1 nf 1 m 1 \
+    guard 1 full_metal 1 topc 1 botc 0
+select top cell
+expand
+gds write $out/nfet_1_l1.gds
+
 load res_high_5
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xres_high_5 w 0.35 l 5 m 1 nx 1 \

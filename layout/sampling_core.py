@@ -217,6 +217,7 @@ def draw_row(cell, devices, placed, upper, lower, links, extra):
 # XMIN and XMDOWN sit in a p-well of their own on the bottom plate, inside a deep
 # n-well that keeps 4.5 um from every other n-well.
 BOOTSWITCH = [
+    ("nfet_1_l1", -14.0, "vss", "clk", "vss", "vss"),         # XMCCLK
     ("nfet_4_l4", -5.0, "vss", "clkr", "vss", "vss"),         # XMCIN
     ("nfet_0p42", 0.0, "vss", "clkr", "clkn", "vss"),         # XMI1N
     ("pfet_0p84", 3.0, "vdd", "clkr", "clkn", "vdd"),         # XMI1P
@@ -239,18 +240,18 @@ BOOTSWITCH = [
     ("pfet_1", 70.9, "gate", "pgate", "top", "top"),          # XMTOP
     ("pfet_1", 74.4, "top", "gate", "vdd", "top"),            # XMCHG
 ]
-BOOTSWITCH_UPPER = {"clkr": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
+# clk shares its levels with clkr above and clkf below, left of both
+BOOTSWITCH_UPPER = {"clk": 0, "clkr": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4,
                     "clkb": 5, "pgate": 6, "gate": 7}
 # vss is outermost, so it faces the share switch's tracks
-BOOTSWITCH_LOWER = {"vdd": 0, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4, "clkb": 5,
+BOOTSWITCH_LOWER = {"vdd": 0, "clk": 2, "clkn": 1, "clkf": 2, "delay1": 3, "delay2": 4, "clkb": 5,
                     "pgate": 6, "gate": 7, "bottom": 8, "top": 9, "in": 10, "out": 11,
                     "vss": 12}
-BOOTSWITCH_LINKS = [("clkn", 4.5), ("clkf", 10.5), ("delay1", 16.3), ("delay2", 33.5),
+BOOTSWITCH_LINKS = [("clk", -11.8), ("clkn", 4.5), ("clkf", 10.5), ("delay1", 16.3), ("delay2", 33.5),
                     ("clkb", 46.8), ("pgate", 53.0), ("gate", 65.8)]
 POCKET = (56.8, -4.0, 65.2, 4.0)    # deep n-well around XMIN and XMDOWN
 RESISTOR = "res_high_5"               # XRIN, upright left of XMCIN
 RESISTOR_X = -10.0
-PORT_Y = -3.6                         # clk on the lower head, clear of the vdd track
 BOOST_X = 78.4                        # centre of the 4 um boot capacitor
 
 # SHARE SWITCH
@@ -325,18 +326,17 @@ def draw_boost(cell):
 
 
 def draw_input_resistor(cell, resistor):
-    """XRIN: clkr from the upper head, the clk port on the lower head, the ring to vss."""
+    """XRIN: clkr from the upper head, clk from the lower one, the ring to vss."""
     x = RESISTOR_X
     cell.add(gdstk.Reference(resistor.cell, (x, 0)))
     via1(cell, x, track_y("upper", BOOTSWITCH_UPPER["clkr"]))
-    via1(cell, x, PORT_Y)
-    rect(cell, "met2", x - 0.3, PORT_Y - 0.15, x + 0.3, PORT_Y + 0.15)
+    via1(cell, x, track_y("lower", BOOTSWITCH_LOWER["clk"]))
     ring = x + resistor.ring_x
     vss_y = track_y("lower", BOOTSWITCH_LOWER["vss"])
     square(cell, "mcon", ring, 0, 0.17)
     rect(cell, "met1", ring - STUB_WIDTH / 2, vss_y, ring + STUB_WIDTH / 2, 0.2)
     via1(cell, ring, vss_y)
-    return [("upper", "clkr", x), ("lower", "vss", ring)]
+    return [("upper", "clkr", x), ("lower", "clk", x), ("lower", "vss", ring)]
 
 
 def bootswitch_row(library, devices, resistor):
@@ -523,8 +523,9 @@ def build():
     label(top, "met3", "vss", VSS_X, 0)
     label(top, "met4", "h1", HELD_X, a_y)
     label(top, "met4", "h2", HELD_X, b_y)
-    label(top, "met2", "s1", RESISTOR_X, ROW_Y + PORT_Y)
-    label(top, "met2", "s2", RESISTOR_X, -ROW_Y - PORT_Y)
+    clk_y = track_y("lower", BOOTSWITCH_LOWER["clk"])
+    label(top, "met2", "s1", RESISTOR_X, ROW_Y + clk_y)
+    label(top, "met2", "s2", RESISTOR_X, -ROW_Y - clk_y)
     label(top, "met2", "share", -1.8, SHARE_Y + track_y("upper", SHARE_UPPER["share"]))
     return library
 

@@ -19,8 +19,13 @@ XMPGP pgate clkf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMPGN pgate clkf bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps pgate on the bottom plate while tracking
 
 * INPUT STAGE
+* The sequencer's flop gives clk edges of 35 to 75 ps, which kicked clkn and clkf
+* past the rails. XRIN and XMCIN pass the buffer an edge of about 2 ns instead. The
+* flop's own output still kicks clk about 40 mV past vdd when its load is light,
+* so XMCCLK loads it.
+XMCCLK vss clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 fF on the flop's output
 XRIN clk clkr vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm
-XMCIN vss clkr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 136 fF of gate load
+XMCIN vss clkr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 136 fF, 0.7 ns with XRIN
 
 * CLOCK BUFFER
 * clkb lags pgate by 1.3 to 2.5 ns over the corners. The gate rises before
