@@ -22,10 +22,10 @@ Cline col 0 1p
 
 * SEQUENCER OUTPUT
 * s1 and s2 each leave a dfrtp_1 of the synthesised sequencer and also drive A1 of
-* an a21o_1 there, so this one flop and load stand for both. The data runs 50 ns
-* ahead of the clock edge that takes it, so the switch closes and opens at the same
-* times as the bench's earlier clock. Less wire gives the faster edge, so the
-* estimate is that of a sequencer placed beside the core.
+* an a21o_1 there, so this one flop and load stand for both. The data leads the
+* clock edge that takes it by 50 ns, so clk switches on the 100 ns grid that the
+* column source is laid out on. Less wire gives the faster edge, so the estimate is
+* that of a sequencer placed beside the core.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param lead=50n
 Vsequencer_clock sequencer_clock 0 PULSE(0 {vdd} 100n 0.2n 0.2n 49.8n 100n)

@@ -20,7 +20,7 @@ XMPGN pgate clkf bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * INPUT STAGE
 * The sequencer's flop gives clk edges of 35 to 75 ps, which kicked clkn and clkf
-* past the rails. XRIN and XMCIN pass the buffer an edge of about 2 ns instead. The
+* past the rails. XRIN and XMCIN pass the buffer edges of 1.5 to 3 ns instead. The
 * flop's own output still kicks clk about 40 mV past vdd when its load is light,
 * so XMCCLK loads it.
 XMCCLK vss clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 fF on the flop's output

@@ -6,6 +6,7 @@ layout/sampling_core.py draws the core with gdstk, and `make layout` writes buil
 - h1 and h2 are routed on met4 as point images of each other. h1 has a track above the upper row, h2 one below the lower row, and each reaches its two units in the other row through the middle channel. A vss shield runs between the two middle tracks, beside every strap, and in every column gap between A and B.
 - The switches sit left of the array in three rows (bootswitch, share switch, mirrored bootswitch), with a gate channel above each row and a source/drain channel below it. XMIN and XMDOWN sit in a deep n-well pocket whose n-well ring is tied to vdd.
 - h1 and h2 leave the share switch 0.6 um above and below the array's axis, so both run mirror images from the switches to the array.
+- Each bootswitch row starts on the left with its input stage: XMCCLK, then XRIN upright in the generator's own guard ring, then XMCIN. The ring is tied to the row's vss track. s1 and s2 are labelled on met2 at the lower head of XRIN, and clk reaches XMCCLK through a jumper to the gate channel.
 
 ## Figures
 
@@ -20,6 +21,8 @@ From `signoff run signoff/core.toml` (SIGNOFF PASS) and the netlist that its ext
 | h1, h2 to vss, wiring | 111.2 fF, 111.7 fF |
 | h1 to h2 (C12) | 0.54 fF |
 | col to h1, col to h2 | 1.115 fF each |
+
+With the bootswitch input stage (commit 1dbd0be) `signoff run signoff/core.toml -j 2` gave SIGNOFF PASS again, with the planted fault caught. The bounding box grew to 10821 um2, core_hold_droop reads 0.0663 mV at ff_hot on the extracted core, and s1 carries 2.4 fF of wiring to vss. The layout needed no fix beyond placing the three devices.
 
 Magic also puts 12 fF between the plates of every unit, beside the MIM device itself, because it counts the met4 plate over the met3 plate. A lone unit extracted the same way gives the same 12 fF. It adds alike to C1 and C2, so it changes neither their ratio nor the DC level, and we keep the extraction as it is.
 
