@@ -131,15 +131,12 @@ class Device:
 
 
 class Resistor:
-    """A poly resistor from the kit's generator, upright, with its two heads and its guard ring."""
+    """A poly resistor from the kit's generator, upright, its heads on the centre line."""
 
     def __init__(self, library, name):
         source = gdstk.read_gds(DEVICES / f"{name}.gds")
         self.cell = next(c for c in source.cells if c.name.startswith("sky130_fd_pr__"))
         library.add(self.cell)
-        heads = sorted((p.bounding_box() for p in self.cell.polygons
-                        if (p.layer, p.datatype) == LAYER["met1"]), key=lambda b: b[0][1])
-        self.bottom, self.top = heads[0], heads[-1]
         taps = [p.bounding_box() for p in self.cell.polygons
                 if (p.layer, p.datatype) == LAYER["tap"]]
         sides = [b for b in taps if b[1][0] - b[0][0] < b[1][1] - b[0][1]]

@@ -22,7 +22,7 @@ From `signoff run signoff/core.toml` (SIGNOFF PASS) and the netlist that its ext
 | h1 to h2 (C12) | 0.54 fF |
 | col to h1, col to h2 | 1.115 fF each |
 
-With the bootswitch input stage (commit 1dbd0be) `signoff run signoff/core.toml -j 2` gave SIGNOFF PASS again, with the planted fault caught. The bounding box grew to 10821 um2, core_hold_droop reads 0.0663 mV at ff_hot on the extracted core, and s1 carries 2.4 fF of wiring to vss. The layout needed no fix beyond placing the three devices.
+With the bootswitch input stage (commit 1dbd0be) `signoff run signoff/core.toml -j 2` gave SIGNOFF PASS, with the planted fault caught. The bounding box grew to 10821 um2, core_hold_droop reads 0.0663 mV at ff_hot on the extracted core, and s1 carries 2.4 fF of wiring to vss. The layout needed no fix beyond placing the three devices.
 
 Magic also puts 12 fF between the plates of every unit, beside the MIM device itself, because it counts the met4 plate over the met3 plate. A lone unit extracted the same way gives the same 12 fF. It adds alike to C1 and C2, so it changes neither their ratio nor the DC level, and we keep the extraction as it is.
 
