@@ -152,3 +152,7 @@ The benches that use the bootswitch gave these results at one corner each on com
 | readout, readout_typical | `readout --corner tt -j 3` | 0.3878 / 0.3321 mV | 0.3763 / 0.3409 mV |
 | readout, steady_start_move | the same run | 0.0623 / 0.0619 mV | |
 | readout, column_power | the same run | 82.60 / 82.62 uW | 82.57 / 82.59 uW |
+| readout, readout_corners | `readout --corner ff_hot --at vdd=1.89 --at temp=85 -j 3`, extracted only | 0.5363 mV | 0.5637 mV extracted |
+| readout, steady_start_move | the same run | 0.0464 mV | |
+
+In that readout at ff_hot the sequencer's s1 and s2 now rise in 1.87 ns and fall in 0.79 ns (10 to 90%), and reach 1.916 and 1.919 V, against 1.943 and 1.949 V with the switch as it was. The readout steps at 10 ns at most, so these peaks are read from its own time points.
