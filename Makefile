@@ -50,7 +50,7 @@ $(LEF)/%.lef: $(GDS)/%.gds layout/lef.tcl
 $(GDS)/devices/devices.log: layout/devices.tcl
 	mkdir -p $(GDS)/devices
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $@ 2>&1
-	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42; do \
+	for device in nfet_1 nfet_0p84 nfet_0p42 nfet_4_l4 nfet_8_l4 nfet_lvt_3 pfet_1 pfet_1p68 pfet_0p84 pfet_0p42 nfet_1_l1 res_high_5; do \
 	  test -s $(GDS)/devices/$$device.gds || { echo "layout: $$device.gds was not written" >&2; exit 1; }; done
 	for device in buffer_pair buffer_cascode buffer_cascode_diode buffer_replica buffer_source \
 	  buffer_output buffer_dac buffer_inverter_p buffer_nbias buffer_mirror buffer_bleed buffer_load \
