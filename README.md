@@ -24,10 +24,10 @@ Every analog block is a hand-written SPICE subcircuit under spice/, with the rea
 |---|---|---|
 | col_load | spice/col_load.spice | 5 uA long-channel load from a filtered mirror, steered to vdd between rows |
 | bias | spice/bias.spice | mirrors from the 1 uA reference to the load and the buffer |
-| bootswitch | spice/bootswitch.spice | bootstrapped nfet_01v8 sample switch with its own clock buffer |
+| bootswitch | spice/bootswitch.spice | bootstrapped nfet_01v8 sample switch with its own clock buffer, behind an RC input stage that slows the sequencer's edge |
 | share_switch | spice/share_switch.spice | NMOS share switch with half-size dummies |
 | selector | spice/selector.spice | two nfet_01v8_lvt read switches, rd1 and rd2 |
-| buffer | spice/buffer.spice | pfet_01v8_lvt pair in its own n-well on a bootstrapped cascode, Miller second stage with class-AB output sources, 5-bit trim whose LSB current follows gm |
+| buffer | spice/buffer.spice, layout/buffer.py | pfet_01v8_lvt pair in its own n-well on a bootstrapped cascode, Miller second stage with class-AB output sources, 5-bit trim whose LSB current follows gm; drawn, and simulated as extracted |
 | sampling_core | spice/sampling_core.spice, layout/sampling_core.py | C1 and C2 as four 0.25 pF units each, sixteen dummy units, both bootswitches, the share switch, and XCBAL, which balances the buffer's input on C2; drawn, and simulated as extracted |
 | column_analog | spice/column_analog.spice | the analog column with its estimated wire loads |
 | sequencer | rtl/sequencer.sv | row sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
@@ -36,9 +36,14 @@ Every analog block is a hand-written SPICE subcircuit under spice/, with the rea
 
 ## Layout
 
-The sampling core is drawn by layout/sampling_core.py, a gdstk script that places the transistors of the kit's Magic generators (layout/devices.tcl) and draws the capacitor array, the wells, the taps and the wiring. `make layout` writes build/gds/sampling_core.gds, and `make picture` the image below. C1 and C2 sit in common centroid (ABBA over BAAB) inside a ring of dummy units, their top plates routed as point images of each other with a vss shield between every A and B strap. The two bootswitches and the share switch sit in three rows on the left. Every column bench simulates the core as Magic extracts it, and signoff/core.toml signs off its DRC, LVS and hold droop (doc/notes/sampling-core-layout.md).
+Both drawn blocks are gdstk scripts that place the transistors and poly resistors of the kit's Magic generators (layout/devices.tcl) and draw the MIM capacitors, the wells, the taps and the wiring. `make layout` writes build/gds/sampling_core.gds and build/gds/buffer.gds, and Magic then writes each block's LEF abstract from its GDS into build/lef/ (layout/lef.tcl). `make picture` renders the images below. Every column bench simulates both blocks as Magic extracts them, and each block's own configuration signs off its DRC, LVS, LEF and one row on the extracted block alone.
+
+- The sampling core (layout/sampling_core.py) holds C1 and C2 in common centroid (ABBA over BAAB) inside a ring of dummy units, their top plates routed as point images of each other with a vss shield between every A and B strap. The two bootswitches and the share switch sit in three rows on the left (doc/notes/sampling-core-layout.md).
+- The buffer (layout/buffer.py) stands in rows of devices with their tracks, beside a column of met3 spines. The input pair is interdigitated in common centroid with a dummy at each end, in one n-well tied to its source. The cascodes, the mirror and the bleed sinks are matched pairs beside it, the replica pair is in common centroid, and the spacing resistors are interleaved. The 16 unit diodes and 31 DAC units form one array of 48 identical units between dummy columns, each bit's units spread about its centre (doc/notes/buffer-layout.md).
 
 ![Sampling core](doc/sampling_core.png)
+
+![Buffer](doc/buffer.png)
 
 ## Model and logic
 
@@ -140,8 +145,9 @@ The same run of commit 97e65e3 gave, for the drawn core alone (signoff/core.toml
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/gritta.toml | models | every row of the specification and the project's own rows, on the column's transistors at tt, ss_cold and ff_hot, with the crossings of supply and temperature on the short benches |
-| signoff/core.toml | analog | the drawn sampling core alone: DRC in KLayout and Magic, LVS, extraction, core_hold_droop on the extracted core at ff_hot, its area, and the planted layout fault |
-| signoff/crossings.toml | models | the short benches with the poly resistors and MIM at the opposite extreme of the MOS corner (ss at -20 C and ff at 85 C, both at 1.71 V) |
+| signoff/core.toml | analog | the drawn sampling core alone: DRC in KLayout and Magic, LVS, extraction, LEF, core_hold_droop on the extracted core at ff_hot, its area, and the planted layout fault |
+| signoff/buffer.toml | analog | the drawn buffer alone: DRC in KLayout and Magic, LVS, extraction, LEF, its phase margin in unity gain into 2 pF on the extracted buffer at three corners, its area, and the planted layout fault |
+| signoff/crossings.toml | models | the short benches, the readout and the trim search with the poly resistors and MIM at the opposite extreme of the MOS corner (ss at -20 C and ff at 85 C, both at 1.71 V) |
 
 ## Running it
 
@@ -164,15 +170,16 @@ which is what `.ci/run` calls.
 | Make target | What it does |
 |---|---|
 | rtl | synthesises the sequencer and writes it as a subcircuit of kit cells |
-| layout | writes the generators' transistors and then the drawn sampling core to build/gds |
-| picture | renders the drawn core to doc/sampling_core.png through KLayout |
+| layout | writes the generators' devices, then the drawn sampling core and buffer to build/gds and their LEF views to build/lef |
+| lef | the LEF abstracts alone, written by Magic from each block's GDS |
+| picture | renders the drawn core and buffer to doc/sampling_core.png and doc/buffer.png through KLayout |
 | unit | unit tests of the raw reader, the row extractor, the trim search, the SNR and offset extractors, the model's fits and the flow's report reader |
 | sequencer-check | the sequencer's transistors at tt, every edge and phase code checked |
 | rtl-bench | the sequencer RTL inside the real-number model in Icarus: every edge, phase code, level and the reset test checked |
 | flow | the kit's stock OpenROAD flow on the sequencer for sky130hd, at the slow and fast corners |
 | model | the model bench at tt: block runs, the model in Icarus and the transistors at the readout's 8 levels |
 | records | the low-light records of the model at tt and ss_cold, 16 levels of 64 rows, into doc/records/ (about 6 minutes, not in CI) |
-| signoff | `signoff run` on every configuration in signoff/, then signoff/pending |
+| signoff | `signoff run` on every configuration in signoff/, side by side on shares of the cores, then signoff/pending |
 | readout | the main job above; it builds the sequencer and the layout first |
 | tables | the gm/ID and switch tables |
 | pixel-headroom, follower-crossings | design-review runs outside CI |

@@ -27,3 +27,27 @@ A hand-run small-signal sweep of the follower alone (input current at 10 kHz) gi
 Below about 0.3 V the bleed sink XMSK runs out of headroom, the cascodes drop into triode and the input capacitance is larger than in the first cut. This does not reach the shared level, because the share step runs from v2 down to (v1 + v2)/2, and v2 is a level after reset (at least 0.44 V, after two bright rows at ss_cold), so the capacitance that counts lies above about 0.3 V.
 
 Note that the sharing figure contains any error that grows with the swing, and not only the input capacitance. A slow settling tail shows up there too (see the settling-tail note).
+
+## The drawn buffer
+
+With the buffer simulated as Magic extracts it, the sharing testbench gave 7.59 fF at ff, -20 C and 1.71 V, above the 6 fF row, and 6.0 fF at ff_hot (`signoff sim signoff/gritta.toml sharing --corner ff_hot`, commit 08c95e7, the first with the buffer's layout key). On the buffer's schematic the same crossing read 4.93 fF (`.ci/run` of commit 97e65e3). The extraction puts these capacitances on inp:
+
+| Pair | Extracted |
+|---|---|
+| inp to tail | 19.6 fF |
+| inp to inn | 5.2 fF |
+| inp to drain1 | 4.4 fF |
+| inp to vss | 1.0 fF |
+| inp to cascode, drain2 | 0.1 fF |
+
+tail, inn and drain1 follow the input, so most of that coupling is bootstrapped away. At the top of the input range, where the tail source loses its headroom (ff, -20 C, 1.71 V, dark column 0.914 V), the bootstrap is weakest and the extracted wiring adds 2.7 fF. At tt it adds 1.9 fF and at ss_cold about 1.5 fF.
+
+We enlarged XCBAL, the balancing MIM on h1, from 1.5 um to 1.9 um (about 5.6 to 8.7 fF), because the added charge is that of a fixed capacitance on the C2 side over most of the corners. The sharing testbench on both blocks extracted then gives these figures (cin_ff, commit 2dbb872, the bench run at each corner with its crossings):
+
+| Corner | 1.71 V, -20 C | 1.89 V, -20 C | 1.71 V, 85 C | 1.89 V, 85 C | Nominal |
+|---|---|---|---|---|---|
+| tt | 1.53 | 1.16 | 1.00 | 0.79 | 1.05 |
+| ss | 0.65 | 0.82 | 1.25 | 1.65 | 0.65 |
+| ff | 4.95 | 4.27 | 3.62 | 3.37 | 3.37 |
+
+The figures at ss are of the opposite sign (overbalanced), and the bench prints their magnitude. With the passives at their opposite extremes (signoff/crossings.toml) the bench gives 3.01 fF at ss_cold_rclow and 0.32 fF at ff_hot_rchigh, and `signoff sim signoff/gritta.toml dclevel --corner ff_hot` gives -0.385 mV, and 0.748 mV at worst over the 20 mismatch samples (commit 2dbb872).
