@@ -89,3 +89,12 @@ The extracted input capacitance is 1.9 fF above the schematic's. With every extr
 - On the first cut the sharing bench gave 5.93 fF of input capacitance at tt, against 1.89 fF on the schematic and 6 fF at the row. 3.3 fF of input wiring faced the substrate. The pair's n-well now reaches 2 um beyond the gate channel, so the wiring faces the tail, which follows the input. inp to vss fell to 0.99 fF and the figure to 3.79 fF.
 - The full-range step (settle.full_down_mv) read 1.99 mV at tt on the extracted buffer against 0.10 mV on the schematic. With the bus couplings taken out of the extraction it read 0.05 mV. The buses hang on mirror and stage1 through the trim switches, and each had up to 245 fF of track along the array's rows. At a 1.2 um channel pitch bus4 has 175 fF and the step reads 1.21 mV. The step stays an aim, not a row.
 - The first floorplan had the capacitors in a column of their own, left of the spines (81231 um2). Moved beside the short rows they cost 6 to 19 fF more on out, zero, tail, cascode and stage1, and the area is 66025 um2.
+
+## Failures met in the column
+
+The first `.ci/run` with the buffer's layout key in signoff/gritta.toml and signoff/crossings.toml (clean clone of commit aa5ea71) ended in SIGNOFF FAIL for gritta, with buffer, core and crossings at SIGNOFF PASS.
+
+- The sharing testbench read 7.59 fF at ff, -20 C and 1.71 V before the merge, because the extracted input wiring is only partly bootstrapped at the top of the input range. XCBAL grew to 1.9 um (doc/notes/buffer-input-capacitance.md).
+- buffer_settling read 0.0033 mV at ss_cold, which signoff took for a figure in the wrong unit. The drawn buffer settles as one pole, and 1 us after the 0.3 V step a pole near 2 MHz leaves a few microvolts, where the schematic's slow tail had left 0.09 mV. The settle bench now gives error_mv as printed, in both configurations.
+- The planted Miller fault patched only spice/buffer.spice, and the column now simulates the layout, so the phase-margin row did not see it. The patch now shrinks XCC in the schematic and in the layout alike (its capm and via field inside the full plates), and `make layout` builds it. `signoff sim signoff/gritta.toml stability --corner ff_hot` on a patched copy gave 13.7 deg.
+- follower_bottom read 0.155 V at ff and 85 C (at 1.71 V and 1.89 V) against at most 0.15 V, where the schematic gave 0.145 V. Every other run reads 0.05 or 0.055 V. Hand-run copies of the follower deck at ff, 85 C and 1.89 V (from `signoff sim` at commit 77318d6) put the error at 0.15 V 0.53 mV from the mid-range error on the extracted buffer, against 0.45 mV on the schematic, while tail, drain1, drain2 and the cascode gate agree within 1.2 mV. The cause within the drawn buffer is not found yet, and the row stands in signoff/pending.

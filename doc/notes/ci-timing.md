@@ -113,3 +113,33 @@ The whole CI should take about 28 min on 8 cores, within the 30 min aim with 2 m
 ### Waste that remains
 
 The plain decks find their dark steady level with benches/steady.control before their main run. In the CI of commit 97e65e3 they ran 932 window runs (608 in 93 gritta decks and 324 in 50 crossings decks), from 3 to 15 a deck, and the most where the temperature is -20 C. A window costs about 2.2 s, and in the settle deck at ss_cold_rclow the search took 11.1 of 17.4 s of CPU (5 windows), so the searches cost about 34 CPU-min in all. The search starts from vdd - 0.35 V at every corner. A start nearer the level would save a good part of that, about 2 min of wall time. It is not changed here, because every plain deck would have to be run again to show its figures unchanged.
+
+### Measured with both blocks drawn
+
+The `.ci/run` on a clean clone of commit aa5ea71 with an empty HOME took 61 min 20 s of wall time on the 8 cores of this machine (3680 s, 09:03 to 10:05 by the shell's clock), against the 28 min estimated above and the 30 min aim. It ended in SIGNOFF FAIL for gritta (doc/notes/buffer-layout.md gives the rows), so the time is that of a whole run. In signoff/gritta.toml the spec group took 3315 s and the faults 353 s; signoff/crossings.toml took 2791 s beside it.
+
+The sums of the runs' spans (from the file times of each run folder, at a load of about 8, so close to CPU time) came to 378 min, twice the 189 CPU-min of commit 97e65e3:
+
+| Configuration and bench | Runs | Sum | Longest |
+|---|---|---|---|
+| gritta readout | 3 corners, 27 levels | 90.7 min | 1845 s a corner |
+| crossings readout | 2 corners, 18 levels | 62.8 min | 1959 s a corner |
+| crossings gain | 40 | 35.9 min | 99 s |
+| gritta trim | 60 | 26.3 min | 34 s |
+| gritta droop | 13 | 23.7 min | 123 s |
+| gritta follower | 15 | 20.2 min | 113 s |
+| crossings trim | 40 | 17.0 min | 33 s |
+| gritta bootswitch, crossings bootswitch | 10 | 16.6 min | 171 s |
+| gritta dclevel, sharing, gain, settle | 71 | 56.7 min | 128 s |
+| every other bench | 44 | 28.6 min | 119 s |
+
+Three things doubled the cost:
+- The readout at the passive crossings adds 63 min, and a level costs about 200 s under a load of 8 against 77 to 96 s at a load of 4 to 5, so the estimate's run costs were too low by half.
+- The drawn buffer, as extracted, has 269 transistors (its fingers and 19 dummies) against 130 on the schematic, and 491 wiring capacitors. Every short bench that holds the buffer costs 2 to 5 times what it did, and its dark steady search simulates the whole deck in every window run (up to 15 of them at ss_cold).
+- The bootswitch testbench clocks its flop at 10 MHz through all of its 110 us, 1100 cycles of 0.2 ns edges, where the switch moves 24 times. A run costs 100 to 170 s against 13 to 16 s before, and the bootswitch runs were the last of the spec group.
+
+What would bring the CI back within 30 min, none of it done here:
+- a clock for the bootswitch's flop that runs only around each closing and opening (about 15 min of CPU);
+- a steady search for the plain decks that needs fewer window runs, or a window deck with the replica pixel alone (about 40 min of CPU, from the window counts above);
+- a simulated netlist of the buffer with its parallel fingers merged, through signoff's `extracted` key, which takes the project's own netlist if it matches the schematic and holds at least half of Magic's capacitance;
+- the readout's level runs at the crossings are the largest item, and no cheaper form of them was found (doc/notes/readout-run-time.md).
