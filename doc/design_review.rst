@@ -24,7 +24,7 @@ Plan review
      - blocking
      - ss_cold, dark steady state. A pfet_01v8 pair cannot follow inputs up to the dark level.
      - pfet_01v8_lvt pair in its own n-well tied to the pair's source. The dark steady level is found by simulation (0.49, 0.79 and 1.07 V at ss_cold, tt and ff_hot).
-     - Follower sweep, rows follower_headroom and follower_bottom at every corner: follows within 0.5 mV from 0.05 V to 0.96 V at ss_cold, 0.055 V to 1.20 V at tt, and 0.15 V to the end of the sweep (1.4 V) at ff_hot, at least 0.33 V above the dark level. The bottom at ff_hot has no margin. Closed.
+     - Follower sweep, rows follower_headroom and follower_bottom at every corner: follows within 0.5 mV from 0.05 V to 0.96 V at ss_cold, 0.055 V to 1.20 V at tt, and 0.15 V to the end of the sweep (1.4 V) at ff_hot, at least 0.33 V above the dark level. The bottom at ff_hot has no margin. On the drawn buffer as extracted the bottom at ff and 85 C is 0.155 V, against 0.15 V (`.ci/run` of commit 77318d6), so follower_bottom and follower_bottom_crossings stand in signoff/pending. Open.
    * - DR3
      - major
      - ff_hot, RD2 and SHARE. With pix_sel released after S2 the column falls to vss and the off sampling switches leak.
@@ -234,6 +234,6 @@ A reading of the netlists, benches, notes and records of a clean-clone CI run of
    * - TR9
      - major
      - The bootswitch still reaches 1.994 V with the sequencer's own edges, and the readout and trim search were never run with the passives at their opposite extremes.
-     - Not yet built.
-     - Open (signoff/pending, bootswitch_fast_clock_stress and crossings).
+     - The bootswitch testbench clocks the switch through the sequencer's own dfrtp_1, loaded by the a21o_1 that reads s1 or s2 and 5 fF of wire, at every corner and crossing. An input stage in the bootswitch, a 5 kOhm poly resistor into a 136 fF gate load (XRIN, XMCIN), slows the edge that reaches its clock buffer, and a 10 fF gate load on the flop's output (XMCCLK) damps the flop's own kick. The core's layout draws all three in both bootswitches (doc/notes/bootswitch-stress.md). signoff/crossings.toml runs the readout and the trim search (20 samples) at ss_cold_rclow and ff_hot_rchigh, with the limits of the specification's readout and trim rows (doc/notes/readout-trim-crossings.md).
+     - max_terminal_v 1.926 V at worst over the corners and crossings of signoff/gritta.toml (ss, -20 C, 1.89 V) and 1.756 V at the passive crossings, with no time above 1.95 V in any of the 17 runs. At the passive crossings the readout's error is 0.300 and 0.453 mV, and the post-trim offset lies within -0.365 and 0.347 mV over the 40 samples, with every trim row met (`.ci/run` of commit 77318d6). Fixed.
 

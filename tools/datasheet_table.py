@@ -108,19 +108,40 @@ def model_table(run):
         print(f"| {about} | {unit} | " + " | ".join(cell(logs[corner][name]) for corner in CORNERS) + " |")
 
 
+def earlier_cells(path):
+    """Schematic figures of an earlier datasheet's table, keyed by row text and corner."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            cells = [part.strip() for part in line.strip().strip("|").split(" | ")]
+            if len(cells) != 3 + len(CORNERS) or cells[0] == "Row" or set(cells[0]) <= {"-", "|"}:
+                continue
+            for corner, text in zip(CORNERS, cells[3:]):
+                if " / " in text:
+                    found[(cells[0], corner)] = text.split(" / ")[0]
+    if not found:
+        raise SystemExit(f"{path}: no row of a datasheet table was read")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("schematic", nargs="?", help="values.csv of the run on the core's schematic")
     parser.add_argument("extracted", nargs="?", help="values.csv of the run on the extracted core")
     parser.add_argument("--config", default="signoff/gritta.toml")
     parser.add_argument("--model", help="folder of a signoff run, for the model's figures alone")
+    parser.add_argument("--earlier", help="an earlier datasheet, whose schematic figures stand in for a run's")
     options = parser.parse_args()
     if options.model:
         model_table(options.model)
         return
-    if not options.schematic or not options.extracted:
-        parser.error("two values.csv files are needed")
-    before, after = values(options.schematic), values(options.extracted)
+    if options.earlier and options.schematic and not options.extracted:
+        options.extracted, options.schematic = options.schematic, None
+    if not options.extracted or not (options.schematic or options.earlier):
+        parser.error("two values.csv files, or --earlier and one, are needed")
+    after = values(options.extracted)
+    before = values(options.schematic) if options.schematic else {}
+    earlier = earlier_cells(options.earlier) if options.earlier else {}
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
@@ -128,12 +149,17 @@ def main():
         name = row["name"]
         cells = []
         for corner in CORNERS:
-            schematic = nearest(row, before.get((name, corner)))
-            extracted = nearest(row, after.get((name, corner)))
-            if schematic is None and extracted is None:
+            about = row.get("about", name.replace("_", " ").capitalize()).replace("|", "\\|")
+            if row.get("stretch"):
+                about += " (stretch)"
+            schematic = cell(nearest(row, before.get((name, corner))))
+            if options.earlier:
+                schematic = earlier.get((about, corner), "")
+            extracted = cell(nearest(row, after.get((name, corner))))
+            if not schematic and not extracted:
                 cells.append("")
             else:
-                cells.append(f"{cell(schematic) or 'not run'} / {cell(extracted) or 'not run'}")
+                cells.append(f"{schematic or 'not run'} / {extracted or 'not run'}")
         about = row.get("about", name.replace("_", " ").capitalize()).replace("|", "\\|")
         if row.get("stretch"):
             about += " (stretch)"

@@ -18,12 +18,28 @@ def rows(path):
     return found
 
 
+def earlier_rows(path):
+    """Schematic column of an earlier README's results table, keyed by row text."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 7 or cells[0] in ("Row", "---") or set(cells[0]) <= {"-"}:
+                continue
+            found[cells[0]] = ("", cells[2])
+    if not found:
+        raise SystemExit(f"{path}: no row of a results table was read")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("schematic", help="table of the run on the core's schematic")
-    parser.add_argument("extracted", help="table of the run on the extracted core")
+    parser.add_argument("schematic", help="table of the run on the schematic, or an earlier README with --earlier")
+    parser.add_argument("extracted", help="table of the run on the extracted blocks")
+    parser.add_argument("--earlier", action="store_true", help="take the schematic column from an earlier README")
     args = parser.parse_args()
-    before, after = rows(args.schematic), rows(args.extracted)
+    before = earlier_rows(args.schematic) if args.earlier else rows(args.schematic)
+    after = rows(args.extracted)
 
     print("| Row | Limit | Schematic | Extracted | Unit | Where (extracted) | Status (extracted) |")
     print("|---|---|---|---|---|---|---|")

@@ -83,62 +83,62 @@ The integration time is the `start` period less 1.1 us, so the benches run rows 
 
 ## Results
 
-The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md) from two runs. The extracted column is the `.ci/run` of commit 97e65e3 on a clean clone with an empty HOME, on the core as Magic extracts it. The schematic column is `signoff run signoff/gritta.toml` on a clone of the same commit with the core's layout key taken out, on the core's schematic. In that run the droop bench's operating point did not converge at ss, -20 C, 1.89 V, which the deck's 1000 operating-point iterations have fixed since (commit e06c56c, doc/notes/operating-point-fallback.md), so its droop crossings show the other eleven. tools/results_table.py writes the table from the two runs' tables, and the datasheet (doc/datasheet.md) gives every row at every corner. In the CI run gritta was SIGNOFF OPEN, with every row not met and every open item in signoff/pending, and core and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews and the model, and the last ones repeat the short benches at the crossings of supply and temperature.
+The table puts side by side the worst figure of each row of signoff/gritta.toml (spec/table.md). The extracted column is the `.ci/run` of commit 77318d6 on a clean clone with an empty HOME, with the sampling core and the buffer as Magic extracts them. No whole run on the schematics of this design was finished, so the schematic column is still that of the README of commit 1a7d745: `signoff run signoff/gritta.toml` on a clone of commit 97e65e3 with the core's layout key taken out. That design had the buffer's schematic with its well estimates, the 1.5 um XCBAL and no input stage in the bootswitch, so the two columns differ by the design as well as by the extraction. tools/results_table.py writes the table (`--earlier` takes the schematic column from that README). In the CI run gritta was SIGNOFF OPEN, with every row not met and every open item in signoff/pending, and core, buffer and crossings were SIGNOFF PASS. The rows after the stretch rows are the project's own, from the reviews and the model, and the last ones repeat the short benches at the crossings of supply and temperature.
 
 | Row | Limit | Schematic | Extracted | Unit | Where (extracted) | Status (extracted) |
 |---|---|---|---|---|---|---|
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.3763 | 0.3409 | mV | tt | met |
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.3763 | 0.5637 | mV | ff_hot | met |
-| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | 0.3717 | 0.43706 | mV | tt sample 19 | met |
-| Sigma of the DC-level output offset before trim | at most 3 | 0.96642 | 1.0771 | mV | ss_cold, sigma of 20 samples | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | 0.3763 | 0.254 | mV | tt | met |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | 0.3763 | 0.3437 | mV | ff_hot | met |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | 0.3717 | 0.42917 | mV | ff_hot sample 14 | met |
+| Sigma of the DC-level output offset before trim | at most 3 | 0.96642 | 0.97671 | mV | ff_hot, sigma of 20 samples | met |
 | Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 | 1 | 1 |  | tt sample 1 | met |
-| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 5.9142e-05 | 8.5532e-05 |  | tt, sigma/mean of 20 samples | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.0938 | 0.0938 | mV | ss_cold | met |
-| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.0535 | 0.0799 | mV | ff_hot | met |
-| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 228.76 | 223.92 | uV | tt | met |
-| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 141 | 139.29 | uV | tt | met |
-| Column power, average over the 8-level readout | at most 180 | 82.569 | 82.585 | uW | tt | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.167 | 73.167 | deg | ff_hot | met |
-| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | 0.2651 | 0.2841 | mV | ss_cold | met |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 | 5.9142e-05 | 6.0944e-05 |  | tt, sigma/mean of 20 samples | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | 0.0938 | 0.0033 | mV | ss_cold | met |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | 0.0535 | 0.0961 | mV | ff_hot | met |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | 228.76 | 214.79 | uV | tt | met |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | 141 | 133.89 | uV | tt | met |
+| Column power, average over the 8-level readout | at most 180 | 82.569 | 82.29 | uW | tt | met |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | 73.167 | 69.632 | deg | ff_hot | met |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | 0.2651 | 0.2529 | mV | ss_cold | met |
 | Failed checks of the self-checking sequencer bench, reset test included | at most 0 | 0 | 0 |  | tt | met |
 | Checks made by the sequencer bench | at least 1 | 1.0134e+05 | 1.0134e+05 |  | tt | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 77.556 | 77.556 | ns | tt | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1989 | 0.1989 | ns | tt | met |
 | Detailed-route violations of the routed sequencer | at most 0 | 0 | 0 |  | tt | met |
-| post_trim_offset_stretch | at least -0.6, at most 0.6 | 0.3717 | 0.43706 | mV | tt sample 19 | met (stretch) |
-| noise_swing_stretch | at most 200 | 228.76 | 223.92 | uV | tt | missed (stretch) |
-| noise_dc_stretch | at most 200 | 141 | 139.29 | uV | tt | met (stretch) |
-| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.8182 | 0.82031 | mV | ff_hot, mean of 20 samples | met |
-| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 24.603 | 24.636 | mV | ss_cold, mean of 20 samples | met |
-| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | 23.465 | 23.651 | mV | ss_cold sample 8 | met |
+| post_trim_offset_stretch | at least -0.6, at most 0.6 | 0.3717 | 0.42917 | mV | ff_hot sample 14 | met (stretch) |
+| noise_swing_stretch | at most 200 | 228.76 | 214.79 | uV | tt | missed (stretch) |
+| noise_dc_stretch | at most 200 | 141 | 133.89 | uV | tt | met (stretch) |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | 0.8182 | 0.81452 | mV | ff_hot, mean of 20 samples | met |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | 24.603 | 24.544 | mV | ss_cold, mean of 20 samples | met |
+| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | 23.465 | 23.589 | mV | ss_cold sample 15 | met |
 | Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | 0.32167 | 0.32167 | V | ss_cold | met |
-| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.145 | 0.145 | V | ff_hot | met |
-| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 2.892 | 4.232 | fF | ff_hot | met |
-| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.0001 | 0.0001 | mV | ff_hot | met |
+| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | 0.145 | 0.155 | V | ff_hot | missed |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | 2.892 | 3.38 | fF | ff_hot | met |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | 0.0001 | 0.0002 | mV | ff_hot | met |
 | Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | 0.55369 | 0.55369 | pA | ff_hot | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | 1.9144 | 1.9144 | V | ff_hot | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | 1.9144 | 1.9139 | V | ff_hot | met |
 | Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | 0.14576 | 0.14576 | V | ss_cold | missed |
 | Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | 0.23621 | 0.23621 | V | ss_cold | met |
-| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | 0.0769 | 0.0763 | mV | ss_cold | met |
+| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | 0.0769 | 0.0762 | mV | ss_cold | met |
 | Readout levels whose output swing does not exceed that of the next dimmer level, dark included | at most 0 | 0 | 0 |  | tt | met |
-| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | -0.48492 | 0.6679 | mV | tt sample 19 | met |
+| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | -0.48492 | 0.55477 | mV | tt sample 4 | met |
 | Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | 0.19088 | 0.19088 | V | ff_hot temp=-20 vdd=1.71 | met |
-| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | 0.145 | 0.145 | V | ff_hot temp=85 vdd=1.71 | met |
-| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.072 | 73.072 | deg | ff_hot temp=85 vdd=1.71 | met |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.1973 | 0.1973 | mV | ss_cold temp=85 vdd=1.89 | met |
-| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 4.177 | 4.934 | fF | ff_hot temp=-20 vdd=1.71 | met |
-| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 |  | 0.0804 | mV | ff_hot temp=85 vdd=1.71 | met |
-| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.001 | 0.001 | mV | tt temp=85 vdd=1.89 | met |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | 1.9271 | 1.9271 | V | ss_cold temp=85 vdd=1.89 | met |
-| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 0.55369 | 0.55369 | pA | ff_hot temp=85 vdd=1.71 | met |
-| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.82621 | 0.82621 | mV | tt temp=85 vdd=1.89 | met |
+| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | 0.145 | 0.155 | V | ff_hot temp=85 vdd=1.71 | missed |
+| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | 73.072 | 69.544 | deg | ff_hot temp=85 vdd=1.71 | met |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | 0.1973 | 0.3161 | mV | ff_hot temp=85 vdd=1.71 | met |
+| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | 4.177 | 4.877 | fF | ff_hot temp=-20 vdd=1.71 | met |
+| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 |  | 0.0968 | mV | ff_hot temp=85 vdd=1.71 | met |
+| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | 0.001 | 0.0002 | mV | ff_hot temp=85 vdd=1.71 | met |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | 1.9271 | 1.9259 | V | ss_cold temp=-20 vdd=1.89 | met |
+| Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | 0.55369 | 0.55369 | pA | ff_hot temp=85 vdd=1.89 | met |
+| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | 0.82621 | 0.82618 | mV | tt temp=85 vdd=1.89 | met |
 | Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | 0.23621 | 0.23621 | V | ss_cold temp=-20 vdd=1.71 | met |
-| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | -1.3887 | -1.6278 | fF | tt | met |
+| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | -1.3887 | -2.3382 | fF | tt | met |
 | Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | 0.705 | 0.705 | uV | ss_cold | met |
 | Steady level of the charge balance against the row-by-row transient, 1.8 to 150 pA, at the start of a row and after its reset | at most 1 | 0.0992 | 0.0992 | mV | ss_cold | met |
 | Dark steady level of the plain decks' search less that of the steady-level module | at least -0.5, at most 0.5 | 0.0231 | 0.0231 | mV | ss_cold | met |
 
-The same run of commit 97e65e3 gave, for the drawn core alone (signoff/core.toml), DRC clean in KLayout and Magic, an LVS match, core_hold_droop 0.066 mV at ff_hot on the extracted core and an area of 10292 um2. With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) every row is met. Its planted faults (the Miller capacitor, the C2 track, pix_sel released with s2, and the 50 fF wire at the buffer input) were all caught.
+The same run gave, for the drawn blocks alone, DRC clean in KLayout and Magic, an LVS match and a LEF that signoff accepts for both: core_hold_droop 0.066 mV at ff_hot and 10821 um2 for the core (signoff/core.toml), and a phase margin of 69.6 deg at worst (ff_hot, against 60 deg) over the three corners on the extracted buffer alone and 66025 um2 for the buffer (signoff/buffer.toml). With the poly resistors and MIM at the opposite extreme of the MOS corner (signoff/crossings.toml) every row is met, the readout and the trim search included: readout error 0.300 and 0.453 mV, post-trim offset from -0.365 to 0.347 mV over the 40 samples. Every planted fault was caught (the Miller capacitor in schematic and layout, the C2 track, a bit-4 unit on the bit-3 bus, pix_sel released with s2, and the 50 fF wire at the buffer input). The whole run took 76 min 50 s on 8 cores, with a schematic run of signoff/gritta.toml beside it for most of that time; the run of commit aa5ea71 took 61 min 20 s alone, against the 30 min aim (doc/notes/ci-timing.md).
 
 ## Sign-off configurations
 

@@ -8,6 +8,8 @@ The plots of the levels, the trim and the settling are drawn by tools/plots.py f
 
 ![Sampling core](sampling_core.png)
 
+![Buffer](buffer.png)
+
 ## Ports
 
 | Port | Direction | Description |
@@ -73,61 +75,61 @@ One code moves out by 0.8 mV, and codes 0 to 31 span -12.4 to +12.4 mV. The step
 
 ## Specification
 
-Every row of signoff/gritta.toml is given at each corner that it holds, as "schematic / extracted". The extracted figures are from the `.ci/run` of commit 97e65e3 on a clean clone with an empty HOME, with the sampling core as Magic extracts it. The schematic figures are from `signoff run signoff/gritta.toml` on a clone of the same commit with the core's layout key taken out, so the core is simulated from spice/sampling_core.spice. At each corner the cell shows the figure nearest its limit, over the mismatch samples and the crossings of supply and temperature. The buffer, selector, load and bias are schematic in both runs. tools/datasheet_table.py writes the table from the two runs' spec/values.csv.
+Every row of signoff/gritta.toml is given at each corner that it holds, as "schematic / extracted". The extracted figures are from the `.ci/run` of commit 77318d6 on a clean clone with an empty HOME, with the sampling core and the buffer as Magic extracts them. No whole run on the schematics of this design was finished, so the schematic figures are still those of the datasheet of commit 1a7d745, from `signoff run signoff/gritta.toml` on a clone of commit 97e65e3 with the core's layout key taken out. That design had the buffer's schematic with its well estimates, the 1.5 um XCBAL and no input stage in the bootswitch. At each corner the cell shows the figure nearest its limit, over the mismatch samples and the crossings of supply and temperature. The selector, load and bias are schematic in both runs. tools/datasheet_table.py writes the table (`--earlier` takes the schematic figures from that datasheet).
 
-In both runs every row is met except pixel_swing_floor, and the 200 uV stretch on the swing noise is missed. In the schematic run the droop bench's operating point did not converge at ss, -20 C, 1.89 V, so that crossing is missing from its cell. The deck has carried 1000 operating-point iterations since (commit e06c56c), and `signoff sim signoff/gritta.toml droop --corner ss_cold` on the schematic clone then gives 0.0465 mV as the worst of the ss crossings. The rows after the stretch rows are the project's own, from the design reviews and the model.
+In the extracted run every row is met except pixel_swing_floor, follower_bottom and follower_bottom_crossings (0.155 V at ff and 85 C against 0.15 V), and the 200 uV stretch on the swing noise is missed. In the schematic run the droop bench's operating point did not converge at ss, -20 C, 1.89 V, so its crossings are missing. The rows after the stretch rows are the project's own, from the design reviews and the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | mV | 0.3763 / 0.3409 |  |  |
-| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | mV | 0.3763 / 0.3409 | 0.3488 / 0.3314 | 0.3475 / 0.5637 |
-| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | mV | 0.3717 / 0.4371 | 0.3329 / -0.3285 | 0.3664 / -0.4031 |
-| Sigma of the DC-level output offset before trim | at most 3 | mV | 0.9552 / 1.064 | 0.9407 / 1.077 | 0.9664 / 1.048 |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed), typical | at most 3 | mV | 0.3763 / 0.254 |  |  |
+| Whole column at 8 levels, worst tracking error of swing and DC level (dark-level offset removed) | at most 3 | mV | 0.3763 / 0.254 | 0.3488 / 0.2477 | 0.3475 / 0.3437 |
+| DC-level output offset after trim at the same corner, every mismatch sample | at least -1, at most 1 | mV | 0.3717 / 0.4055 | 0.3329 / 0.3457 | 0.3664 / 0.4292 |
+| Sigma of the DC-level output offset before trim | at most 3 | mV | 0.9552 / 0.9564 | 0.9407 / 0.936 | 0.9664 / 0.9767 |
 | Trim search ends on a local minimum of the measured offset, every mismatch sample | at least 1 |  | 1 / 1 | 1 / 1 | 1 / 1 |
-| DC-level error after trim, \|Vdc - (v2+v1)/2\|, swings 0 to 0.3 V | at least -3, at most 3 | mV | 0.2674 / 0.4961 | -0.4504 / -0.1999 | -0.3215 / -0.3634 |
-| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 |  | 5.914e-05 / 8.553e-05 |  |  |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | mV |  | 0.0938 / 0.0938 |  |
-| Held-level droop over 20 us, either sampling capacitor | at most 1 | mV |  |  | 0.0535 / 0.0799 |
-| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | uV | 228.8 / 223.9 |  |  |
-| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | uV | 141 / 139.3 |  |  |
-| Column power, average over the 8-level readout | at most 180 | uW | 82.57 / 82.58 |  |  |
-| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | deg | 79.25 / 79.25 | 85 / 85 | 73.17 / 73.17 |
-| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | mV | 0.1788 / 0.266 | 0.2651 / 0.2841 | 0.2641 / 0.2688 |
+| DC-level error after trim, \|Vdc - (v2+v1)/2\|, swings 0 to 0.3 V | at least -3, at most 3 | mV | 0.2674 / 0.4298 | -0.4504 / -0.2065 | -0.3215 / -0.3714 |
+| Column-to-column swing gain mismatch, sigma over mean | at most 0.005 |  | 5.914e-05 / 6.094e-05 |  |  |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage | at most 0.5 | mV |  | 0.0938 / 0.0033 |  |
+| Held-level droop over 20 us, either sampling capacitor | at most 1 | mV |  |  | 0.0535 / 0.0961 |
+| Column-referred noise on the swing output, estimate from .noise and kT/C | at most 300 | uV | 228.8 / 214.8 |  |  |
+| Column-referred noise on the DC-level output, estimate from .noise and kT/C | at most 300 | uV | 141 / 133.9 |  |  |
+| Column power, average over the 8-level readout | at most 180 | uW | 82.57 / 82.29 |  |  |
+| Buffer loop phase margin in unity gain with the 2 pF next stage | at least 60 | deg | 79.25 / 75.64 | 85 / 81.29 | 73.17 / 69.63 |
+| Real-number model against transistors, DC-level output, worst of 8 levels | at most 2 | mV | 0.1788 / 0.246 | 0.2651 / 0.2529 | 0.2641 / 0.2159 |
 | Failed checks of the self-checking sequencer bench, reset test included | at most 0 |  | 0 / 0 |  |  |
 | Checks made by the sequencer bench | at least 1 |  | 101336 / 101336 |  |  |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | ns | 77.56 / 77.56 |  |  |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | ns | 0.1989 / 0.1989 |  |  |
 | Detailed-route violations of the routed sequencer | at most 0 |  | 0 / 0 |  |  |
-| Post trim offset stretch (stretch) | at least -0.6, at most 0.6 | mV | 0.3717 / 0.4371 | 0.3329 / -0.3285 | 0.3664 / -0.4031 |
-| Noise swing stretch (stretch) | at most 200 | uV | 228.8 / 223.9 |  |  |
-| Noise dc stretch (stretch) | at most 200 | uV | 141 / 139.3 |  |  |
-| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | mV | 0.8135 / 0.8147 | 0.7936 / 0.7947 | 0.8182 / 0.8203 |
-| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | mV | 25.22 / 25.25 | 24.6 / 24.64 | 25.36 / 25.43 |
-| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | mV | 24.14 / 24.3 | 23.46 / 23.65 | 24.49 / 24.57 |
+| Post trim offset stretch (stretch) | at least -0.6, at most 0.6 | mV | 0.3717 / 0.4055 | 0.3329 / 0.3457 | 0.3664 / 0.4292 |
+| Noise swing stretch (stretch) | at most 200 | uV | 228.8 / 214.8 |  |  |
+| Noise dc stretch (stretch) | at most 200 | uV | 141 / 133.9 |  |  |
+| Mean trim step over the mismatch samples, within 10% of 0.8 mV | at least 0.72, at most 0.88 | mV | 0.8135 / 0.809 | 0.7936 / 0.7917 | 0.8182 / 0.8145 |
+| Mean trim span from code 0 to code 31, at least 90% of 24.8 mV | at least 22.3 | mV | 25.22 / 25.08 | 24.6 / 24.54 | 25.36 / 25.25 |
+| Trim span from code 0 to code 31 in every mismatch sample, at least 90% of 24.8 mV | at least 22.3 | mV | 24.14 / 24.23 | 23.46 / 23.59 | 24.49 / 24.42 |
 | Highest follower input within 0.5 mV of the mid-range error, above the dark steady column level | at least 0.1 | V | 0.3293 / 0.3293 | 0.3217 / 0.3217 | 0.3346 / 0.3346 |
-| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | V | 0.05 / 0.05 | 0.05 / 0.05 | 0.145 / 0.145 |
-| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | fF | 1.674 / 1.92 | 2.892 / 0.602 | 0.748 / 4.232 |
-| Hold node against the column 1 us after the switch closes | at most 0.1 | mV | 0 / 0 | 0 / 0 | 0.0001 / 0.0001 |
+| Lowest follower input within 0.5 mV of the mid-range error | at most 0.15 | V | 0.05 / 0.05 | 0.05 / 0.05 | 0.145 / 0.155 |
+| Effective buffer input capacitance with the selector, from the DC-level shift at swings of 0.15 and 0.3 V | at most 6 | fF | 1.674 / 1.075 | 2.892 / 0.644 | 0.748 / 3.38 |
+| Hold node against the column 1 us after the switch closes | at most 0.1 | mV | 0 / 0 | 0 / 0 | 0.0001 / 0.0002 |
 | Off leakage of a hold node over 20 us, column 0.3 V above and 0.2 V below | at most 20 | pA |  |  | 0.5537 / 0.5537 |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | V | 1.836 / 1.836 | 1.759 / 1.759 | 1.914 / 1.914 |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range | at most 1.95 | V | 1.836 / 1.828 | 1.759 / 1.759 | 1.914 / 1.914 |
 | Column after a bright reset less a full 0.3 V swing, bench pixel after two 150 pA rows | at least 0.2 | V |  | 0.1458 / 0.1458 |  |
 | Column where s1 opens in the second of two 150 pA rows, bench pixel | at least 0.2 | V |  | 0.2362 / 0.2362 |  |
-| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | mV | 0.0623 / 0.0615 | 0.0769 / 0.0763 | 0.0486 / 0.0456 |
+| Largest move of a measured pixel's photodiode where s1 opens, against its steady cycle at that phase, over the levels | at most 0.5 | mV | 0.0623 / 0.0619 | 0.0769 / 0.0762 | 0.0486 / 0.0464 |
 | Readout levels whose output swing does not exceed that of the next dimmer level, dark included | at most 0 |  | 0 / 0 | 0 / 0 | 0 / 0 |
-| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | mV | -0.4849 / 0.6679 |  |  |
+| DC-level error after trim over swings of 0 to 0.3 V, every mismatch sample | at least -3, at most 3 | mV | -0.4849 / 0.5548 |  |  |
 | Follower headroom above the dark steady level, at the crossings of supply and temperature | at least 0.1 | V | 0.2638 / 0.2638 | 0.3217 / 0.3217 | 0.1909 / 0.1909 |
-| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | V | 0.055 / 0.055 | 0.05 / 0.05 | 0.145 / 0.145 |
-| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | deg | 75.62 / 75.62 | 78.29 / 78.29 | 73.07 / 73.07 |
-| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | mV | 0.1617 / 0.1617 | 0.1973 / 0.1973 | 0.09 / 0.09 |
-| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | fF | 2.728 / 2.218 | 4.177 / 1.001 | 1.734 / 4.934 |
-| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | mV | not run / 0.0764 | not run / 0.0688 | not run / 0.0804 |
-| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | mV | 0.001 / 0.001 | 0.0001 / 0.0001 | 0.0002 / 0.0002 |
-| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | V | 1.927 / 1.927 | 1.927 / 1.927 | 1.922 / 1.922 |
+| Lowest follower input within 0.5 mV of the mid-range error, at the crossings of supply and temperature | at most 0.15 | V | 0.055 / 0.055 | 0.05 / 0.05 | 0.145 / 0.155 |
+| Buffer loop phase margin in unity gain with the 2 pF next stage, at the crossings of supply and temperature | at least 60 | deg | 75.62 / 72.27 | 78.29 / 74.75 | 73.07 / 69.54 |
+| Buffer error 1 us after a 0.3 V step into the 2 pF next stage, at the crossings of supply and temperature | at most 0.5 | mV | 0.1617 / 0.0691 | 0.1973 / 0.0392 | 0.09 / 0.3161 |
+| Effective buffer input capacitance with the selector, at the crossings of supply and temperature | at most 6 | fF | 2.728 / 1.553 | 4.177 / 1.644 | 1.734 / 4.877 |
+| Held-level droop over 20 us, either sampling capacitor, at the crossings of supply and temperature | at most 1 | mV | not run / 0.0891 | not run / 0.0793 | not run / 0.0968 |
+| Hold node against the column 1 us after the switch closes, at the crossings of supply and temperature | at most 0.1 | mV | 0.001 / 0.0001 | 0.0001 / 0 | 0.0002 / 0.0002 |
+| Largest voltage across a terminal pair of any bootswitch device, the sampling device's gate to bulk aside, on closings across the whole column range, at the crossings of supply and temperature | at most 1.95 | V | 1.927 / 1.919 | 1.927 / 1.926 | 1.922 / 1.917 |
 | Off leakage of a hold node over 20 us, at the crossings of supply and temperature | at most 20 | pA | 0.5329 / 0.5329 | 0.5303 / 0.5303 | 0.5537 / 0.5537 |
-| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | mV | 0.8262 / 0.8262 | 0.8253 / 0.8253 | 0.825 / 0.825 |
+| Trim step of the DAC bench, within 10% of 0.8 mV, at the crossings of supply and temperature | at least 0.72, at most 0.88 | mV | 0.8262 / 0.8262 | 0.8253 / 0.8255 | 0.825 / 0.8245 |
 | Column where s1 opens in the second of two 150 pA rows, at the crossings of supply and temperature | at least 0.2 | V | 0.3473 / 0.3473 | 0.2362 / 0.2362 | 0.4659 / 0.4659 |
-| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | fF | -1.389 / -1.628 | -0.7119 / -1.089 | 0.4705 / 0.0211 |
-| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | uV | 0.413 / 0.412 | 0.705 / 0.705 | 0.215 / 0.215 |
+| Effective buffer input capacitance on the C2 side in the model, from the shared level of the column run, any C2/C1 difference included | at least -6, at most 6 | fF | -1.389 / -2.338 | -0.7119 / -2.163 | 0.4705 / -0.4321 |
+| Move of v1, v2 or the DC level of the model from the first to the second row of a level, noise off, each level started from its steady level | at most 10 | uV | 0.413 / 0.413 | 0.705 / 0.705 | 0.215 / 0.215 |
 | Steady level of the charge balance against the row-by-row transient, 1.8 to 150 pA, at the start of a row and after its reset | at most 1 | mV | 0.0884 / 0.0884 | 0.0992 / 0.0992 | 0.0979 / 0.0979 |
 | Dark steady level of the plain decks' search less that of the steady-level module | at least -0.5, at most 0.5 | mV | 0.0201 / 0.0201 | 0.0231 / 0.0231 | -0.0065 / -0.0065 |
 
@@ -223,15 +225,15 @@ Every third level of each corner and the brightest, from doc/records/low_light.c
 
 ## Area and power
 
-The drawn sampling core is 10292 um2 (signoff/core.toml, its bounding box). The sequencer is 828 um2 of sky130_fd_sc_hd cells after synthesis in the stock flow, placed in a core of 2545 um2 (doc/notes/sequencer-flow.md). The buffer, selector, load and bias are not drawn yet, so the column's whole area is not known. The column draws 82.6 uW at tt, 1.8 V and 27 C with the 10 MHz clock running free, averaged over the 8 levels of the readout: each level's power is the energy of its measured row plus the idle power over the rest of a 21.1 us row period, both measured in its run (the `.ci/run` of commit 97e65e3, doc/notes/readout-power.md). It draws 73.1 uW at ss_cold and 96.0 uW at ff_hot.
+The drawn sampling core is 10821 um2 and the drawn buffer 66025 um2 (signoff/core.toml and signoff/buffer.toml, their bounding boxes). The sequencer is 828 um2 of sky130_fd_sc_hd cells after synthesis in the stock flow, placed in a core of 2545 um2 (doc/notes/sequencer-flow.md). The selector, load and bias are not drawn yet, so the column's whole area is not known. The column draws 82.6 uW at tt, 1.8 V and 27 C with the 10 MHz clock running free, averaged over the 8 levels of the readout: each level's power is the energy of its measured row plus the idle power over the rest of a 21.1 us row period, both measured in its run (the `.ci/run` of commit 97e65e3, doc/notes/readout-power.md). It draws 73.1 uW at ss_cold and 96.0 uW at ff_hot.
 
 ## Known limits
 
 - The pixel's column after a bright reset less a full 0.3 V swing reaches 0.146 V at ss_cold, against the 0.2 V floor (row pixel_swing_floor, four recorded attempts, doc/notes/pixel-headroom.md). v1 itself stays above 0.2 V. A pixel that meets the floor lifts the dark column past the top of the buffer's input range at ff and -20 C.
-- A step from 0.15 V to 0.1 V above the dark column settles to 2.92 mV down and 1.91 mV up in 0.8 us at ss, 85 C and 1.89 V, and to 24.7 mV down and 11.7 mV up at ff_hot_rchigh, against a 0.5 mV aim (settle bench, `.ci/run` of commit 97e65e3). The rows' 0.3 V step meets 0.5 mV.
-- The sequencer's 35 to 75 ps edges raise the bootswitch's largest terminal voltage to 1.994 V at ss, -20 C, 1.89 V in hand-run copies of the bootswitch deck, against 1.927 V with the bench's 1 ns edges and a 1.95 V limit (doc/notes/bootswitch-stress.md).
+- A step from 0.15 V to 0.1 V above the dark column settles to 4.06 mV down (ss, -20 C, 1.89 V) and 3.45 mV up (ss, 85 C, 1.89 V) in 0.8 us, and to 23.5 mV down and 18.9 mV up at ff_hot_rchigh, against a 0.5 mV aim, on the drawn buffer (settle bench, `.ci/run` of commit 77318d6). The rows' 0.3 V step meets 0.5 mV.
+- With the drawn buffer the follower leaves its 0.5 mV band at 0.155 V at ff and 85 C, against the 0.15 V of the column range (rows follower_bottom and follower_bottom_crossings). Every other corner and crossing follows down to 0.05 or 0.055 V.
 - The column remembers a bright row: read after a 150 pA row, a dark row swings 59 uV more and its DC error moves 52 uV, while the column load's filtered gate recovers (doc/notes/readout-steady-levels.md).
 - A dim pixel's DC level takes hundreds of rows at tt and thousands at ss_cold to settle after a change of light.
-- The swing noise misses the 200 uV stretch row (223.9 uV at tt), which gates nothing.
+- The swing noise misses the 200 uV stretch row (214.8 uV at tt), which gates nothing.
 
 The first three stand in signoff/pending with their figures.

@@ -143,3 +143,5 @@ What would bring the CI back within 30 min, none of it done here:
 - a steady search for the plain decks that needs fewer window runs, or a window deck with the replica pixel alone (about 40 min of CPU, from the window counts above);
 - a simulated netlist of the buffer with its parallel fingers merged, through signoff's `extracted` key, which takes the project's own netlist if it matches the schematic and holds at least half of Magic's capacitance;
 - the readout's level runs at the crossings are the largest item, and no cheaper form of them was found (doc/notes/readout-run-time.md).
+
+The `.ci/run` on a clean clone of commit 77318d6 with an empty HOME exited 0 in 76 min 50 s (4610 s, 10:08 to 11:25 by the shell's clock), with core, buffer and crossings at SIGNOFF PASS and gritta at SIGNOFF OPEN. A `signoff run` of signoff/gritta.toml on the schematics ran beside it for the first 67 min, at nice 19 for most of them, and was then stopped unfinished, so this time is not that of the CI alone.
