@@ -5,15 +5,11 @@ import pathlib
 
 import gdstk
 
+from shapes import LAYER, rect, square, via1, via2, via3
+
 DEVICES = pathlib.Path("build/gds/devices")
 
-LAYER = {
-    "nwell": (64, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-}
 LABEL = {"met2": (69, 5), "met3": (70, 5)}
-GRID = 0.005
 
 # ROWS
 TRACK_PITCH = 0.6
@@ -34,38 +30,6 @@ PLATE_INSET = 0.195   # met4 top plate inside capm, as the kit's generator draws
 VIA3_INSET = 0.415
 PLATE_MARGIN = 2.0    # met3 bottom plate beyond capm
 STRAP = 1.0           # met4 strap from a capacitor to its spine
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def square(cell, layer, x, y, side):
-    x, y = snap(x), snap(y)
-    rect(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def via1(cell, x, y):
-    square(cell, "via1", x, y, 0.15)
-    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def via2(cell, x, y):
-    square(cell, "via2", x, y, 0.2)
-    rect(cell, "met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
-    square(cell, "met3", x, y, 0.5)
-
-
-def via3(cell, x, y):
-    square(cell, "via3", x, y, 0.2)
-    square(cell, "met3", x, y, 0.5)
-    square(cell, "met4", x, y, 0.4)
 
 
 def label(cell, layer, text, x, y):
