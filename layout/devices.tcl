@@ -1,9 +1,12 @@
-# Writes each transistor of the sampling core as its own GDS, one file per size.
+# Writes each transistor and poly resistor of the drawn blocks as its own GDS, one file per size.
 
 set out build/gds/devices
 file mkdir $out
 
 # Width is a finger's; nfet_8_l4 is XMD1 as two fingers of 4 um.
+# Large devices are split into fingers of about 10 um, so each row stays low.
+# The pair, cascode and replica units are single fingers that the script
+# interleaves; netgen merges them back into the schematic's devices.
 foreach {name device width length fingers} {
     nfet_1        sky130_fd_pr__nfet_01v8      1    0.15 1
     nfet_0p84     sky130_fd_pr__nfet_01v8      0.84 0.15 1
@@ -15,22 +18,7 @@ foreach {name device width length fingers} {
     pfet_1p68     sky130_fd_pr__pfet_01v8      1.68 0.15 1
     pfet_0p84     sky130_fd_pr__pfet_01v8      0.84 0.15 1
     pfet_0p42     sky130_fd_pr__pfet_01v8      0.42 0.15 1
-} {
-    load $name
-    box 0 0 0 0
-    # Gate contact on top only, so source and drain leave from the bottom
-    magic::gencell sky130::$device x$name w $width l $length nf $fingers m 1 \
-        guard 1 full_metal 1 topc 1 botc 0
-    select top cell
-    expand
-    gds write $out/$name.gds
-}
-
-# BUFFER
-# Large devices are split into fingers of about 10 um, so each row stays low.
-# The pair, cascode and replica units are single fingers that the script
-# interleaves; netgen merges them back into the schematic's devices.
-foreach {name device width length fingers} {
+    nfet_1_l1     sky130_fd_pr__nfet_01v8      1    1    1
     buffer_pair           sky130_fd_pr__pfet_01v8_lvt  9     3.4  1
     buffer_cascode        sky130_fd_pr__pfet_01v8_lvt  9     2    20
     buffer_cascode_diode  sky130_fd_pr__pfet_01v8_lvt  9.3   2    1
@@ -52,6 +40,7 @@ foreach {name device width length fingers} {
 } {
     load $name
     box 0 0 0 0
+    # Gate contact on top only, so source and drain leave from the bottom
     magic::gencell sky130::$device x$name w $width l $length nf $fingers m 1 \
         guard 1 full_metal 1 topc 1 botc 0
     select top cell
@@ -80,15 +69,7 @@ foreach {name length bars} {
 }
 
 # BOOTSWITCH INPUT STAGE
-# XMCIN is nfet_4_l4 above, and XRIN keeps the generator's own guard ring
-load nfet_1_l1
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 xnfet_1_l1 w 1 l 1 nf 1 m 1 \
-    guard 1 full_metal 1 topc 1 botc 0
-select top cell
-expand
-gds write $out/nfet_1_l1.gds
-
+# XMCIN is nfet_4_l4 and XMCCLK nfet_1_l1 above, and XRIN keeps the generator's own guard ring
 load res_high_5
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xres_high_5 w 0.35 l 5 m 1 nx 1 \
