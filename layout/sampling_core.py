@@ -1,11 +1,10 @@
 """Draws the sampling core: the C1/C2 array with its dummies, both bootswitches and the share switch."""
 
-import argparse
 import pathlib
 
 import gdstk
 
-from shapes import LAYER, rect, square, via1, via2, via3
+from shapes import LAYER, rect, square, via1, via2, via3, write
 
 DEVICES = pathlib.Path("build/gds/devices")
 
@@ -490,14 +489,5 @@ def build():
     return library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds/sampling_core.gds")
-    args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
-
-
 if __name__ == "__main__":
-    main()
+    write(build, __doc__, "build/gds/sampling_core.gds")

@@ -1,3 +1,6 @@
+import argparse
+import pathlib
+
 import gdstk
 
 LAYER = {
@@ -39,3 +42,12 @@ def via3(cell, x, y):
     square(cell, "via3", x, y, 0.2)
     square(cell, "met3", x, y, 0.5)
     square(cell, "met4", x, y, 0.4)
+
+
+def write(build, description, default):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=default)
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(out)
