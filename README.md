@@ -153,7 +153,7 @@ The same run gave, for the drawn blocks alone, DRC clean in KLayout and Magic, a
 
 The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists the rows not met yet and the parts not built yet. ngspice 45 with its shared library, Yosys with read_slang, Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with NumPy are used as they lie on the machine, and tools/setup.sh installs gdstk for the layout and matplotlib for the records and the datasheet's plots (tools/records.py, tools/plots.py).
 
-On a fresh machine, the main job is the whole column with the bench pixels and the transistor-level sequencer at tt. It reads the dark level and each of the 8 levels from a pixel at that level's own steady state, after a row of another pixel at the level below, in nine ngspice runs side by side with the clock running free, and prints v1, v2, the DC level and the swing of each level with their displacements from the dark level. It takes about 3 minutes on 8 cores:
+On a fresh machine, the main job is the whole column with the bench pixels and the transistor-level sequencer at tt. It reads the dark level and each of the 8 levels from a pixel at that level's own steady state, after a row of another pixel at the level below, in nine ngspice runs side by side with the clock running free, and prints v1, v2, the DC level and the swing of each level with their displacements from the dark level. It takes about 5 minutes on 8 cores (5 min 17 s of wall time and 39.6 CPU-min at commit 64676c4 on an idle machine, with both drawn blocks as extracted, against 2 min 59 s and 22.3 CPU-min with the buffer's schematic at commit e06c56c):
 
 ```
 tools/setup.sh && make readout

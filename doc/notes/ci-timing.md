@@ -145,3 +145,5 @@ What would bring the CI back within 30 min, none of it done here:
 - the readout's level runs at the crossings are the largest item, and no cheaper form of them was found (doc/notes/readout-run-time.md).
 
 The `.ci/run` on a clean clone of commit 77318d6 with an empty HOME exited 0 in 76 min 50 s (4610 s, 10:08 to 11:25 by the shell's clock), with core, buffer and crossings at SIGNOFF PASS and gritta at SIGNOFF OPEN. A `signoff run` of signoff/gritta.toml on the schematics ran beside it for the first 67 min, at nice 19 for most of them, and was then stopped unfinished, so this time is not that of the CI alone.
+
+`tools/setup.sh && make readout` on a clean clone of commit 64676c4, with the sequencer and both blocks already built and the machine otherwise idle, took 5 min 17 s of wall time and 39.6 CPU-min (`/usr/bin/time -v`), against 2 min 59 s and 22.3 CPU-min at commit e06c56c with the buffer's schematic. The main job is now just over its five minutes. Its figures at tt are those of the CI run: readout_corners 0.254 mV, column_power 82.29 uW, steady_start_move 0.0619 mV and no swing out of order.
