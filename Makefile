@@ -2,13 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 YOSYS ?= yosys
 CONFIG := signoff/gritta.toml
+REVIEW := benches/review.toml
 RTL := build/rtl
 
 GDS := build/gds
 LEF := build/lef
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl flow layout lef picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings clean
+.PHONY: all rtl flow layout lef picture tables unit sequencer-check rtl-bench model records plots signoff check readout pixel-headroom follower-crossings skew-corners powerup clean
 
 all: rtl
 
@@ -121,6 +122,20 @@ pixel-headroom:
 follower-crossings:
 	$(SIGNOFF) sim $(CONFIG) follower --corner ss_cold
 	$(SIGNOFF) sim $(CONFIG) follower --corner ff_hot
+
+# The follower at the kit's skewed corners, which are not signed off, with its crossings.
+# Both corners run even when the first fails, and the target then fails.
+skew-corners: rtl layout
+	status=0; \
+	$(SIGNOFF) sim $(REVIEW) follower --corner sf || status=1; \
+	$(SIGNOFF) sim $(REVIEW) follower --corner fs || status=1; \
+	exit $$status
+
+# The follower with its bias and reference from an unpowered start
+powerup: rtl layout
+	$(SIGNOFF) sim $(REVIEW) powerup --corner tt
+	$(SIGNOFF) sim $(REVIEW) powerup --corner ss_cold
+	$(SIGNOFF) sim $(REVIEW) powerup --corner ff_hot
 
 clean:
 	rm -rf build
