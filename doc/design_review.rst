@@ -237,3 +237,28 @@ A reading of the netlists, benches, notes and records of a clean-clone CI run of
      - The bootswitch testbench clocks the switch through the sequencer's own dfrtp_1, loaded by the a21o_1 that reads s1 or s2 and 5 fF of wire, at every corner and crossing. An input stage in the bootswitch, a 5 kOhm poly resistor into a 136 fF gate load (XRIN, XMCIN), slows the edge that reaches its clock buffer, and a 10 fF gate load on the flop's output (XMCCLK) damps the flop's own kick. The core's layout draws all three in both bootswitches (doc/notes/bootswitch-stress.md). signoff/crossings.toml runs the readout and the trim search (20 samples) at ss_cold_rclow and ff_hot_rchigh, with the limits of the specification's readout and trim rows (doc/notes/readout-trim-crossings.md).
      - max_terminal_v 1.926 V at worst over the corners and crossings of signoff/gritta.toml (ss, -20 C, 1.89 V) and 1.756 V at the passive crossings, with no time above 1.95 V in any of the 17 runs. At the passive crossings the readout's error is 0.300 and 0.453 mV, and the post-trim offset lies within -0.365 and 0.347 mV over the 40 samples, with every trim row met (`.ci/run` of commit 77318d6). Fixed.
 
+
+Conditions of use
+-----------------
+
+A reading of the datasheet against what a user would do gave two cases that no bench of the sign-off runs. Neither misses a row of the specification, whose corners are typical, slow and fast; both are conditions of use that the datasheet now states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - U1
+     - major, for a user who reads the corners as the kit's whole range
+     - The kit's skewed corners. At sf when cold the pixel's fast nfet_01v8_lvt follower lifts the dark column while the slow pfet_01v8_lvt pair lowers the top of the buffer's range, which ends below the dark column. At fs the slow first-stage load and the fast pair raise the follower's bottom above 0.15 V.
+     - None in the circuit: the skewed corners are outside the specification's corners. The datasheet's Operating conditions name tt, ss and ff with their crossings as the process range, and give what fails at sf and fs (doc/notes/skewed-corners.md). Closing sf would need 50 mV or more at the top of the buffer's input range, as pixel_swing_floor does.
+     - ``make skew-corners`` at commit e2a5991, outside CI, with hand-run copies of its deck: at sf the top lies 8 to 20 mV below the dark column at -20 C and 47 mV above it at 27 C; at fs the bottom is 0.16 to 0.195 V from -20 to 78 C and 0.14 V at 85 C. Stated, not signed off.
+   * - U2
+     - major, for the first rows after power-up
+     - A row started at once after power-up. The buffer's bias chain is still settling, and the first row has no integration behind it.
+     - The datasheet's Row sequence holds rst_n low until the supply is up and 15 us more, and discards the first row, which the trim procedure already spends on priming (doc/notes/power-up.md).
+     - ``make powerup`` at commit e2a5991, outside CI: the follower comes within 2 mV of its input 4.6 to 9.7 us after a 0.1 us supply ramp and 0.3 to 3.5 us after a 10 us ramp, over tt, ss_cold and ff_hot, with no lock-up. Stated.

@@ -51,7 +51,7 @@ The bench pixel's steady level at every photocurrent is found by the charge bala
 
 A real-number model of the column and the bench pixel (model/) runs in Icarus with the sequencer RTL itself. The model bench (benches/model.py) takes its parameters from block simulations at the corner under test, on the drawn core as extracted, and compares the DC level with the column's transistors at the readout's 8 levels, each level from its own steady level. `make records` runs the model at tt and ss_cold over 16 levels of 64 rows for the low-light records in doc/records/, whose noise figures are estimates. The sequencer has a self-checking Icarus bench around the model (benches/rtl_bench.sv, with the reset test) and goes through the kit's stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate (tools/flow.sh, doc/notes/sequencer-flow.md). The flow's own `make lvs` fails as installed and is left out.
 
-The datasheet, doc/datasheet.md, gives the ports, the row sequence, the trim procedure and every row at every corner.
+The datasheet, doc/datasheet.md, gives the ports, the row sequence, the trim procedure and every row at every corner. The column is signed off at the kit's tt, ss and ff corners with the crossings of supply and temperature; the skewed corners sf and fs are not, and the column range does not hold there (doc/notes/skewed-corners.md). The first row after power-up is discarded (doc/notes/power-up.md).
 
 ## Row sequence
 
@@ -183,5 +183,7 @@ which is what `.ci/run` calls.
 | readout | the main job above; it builds the sequencer and the layout first |
 | tables | the gm/ID and switch tables |
 | pixel-headroom, follower-crossings | design-review runs outside CI |
+| skew-corners | the follower at the kit's skewed corners sf and fs with its crossings, through benches/review.toml, outside CI; it fails, because those corners miss the column range (doc/notes/skewed-corners.md) |
+| powerup | the follower with its bias and reference from an unpowered start after a 0.1 us and a 10 us supply ramp, at tt, ss_cold and ff_hot, through benches/review.toml, outside CI (doc/notes/power-up.md) |
 
 Design notes, one for each failure met and its fix, are in doc/notes/, and the review of the plan with its status is doc/design_review.rst.

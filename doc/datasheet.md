@@ -29,6 +29,7 @@ The plots of the levels, the trim and the settling are drawn by tools/plots.py f
 
 | Parameter | Range |
 |---|---|
+| Process | the kit's tt, ss and ff corners, with the crossings of supply and temperature; the skewed corners sf and fs are not signed off |
 | Supply | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
 | Bias current | 1 uA at tt and 27 C |
@@ -37,7 +38,12 @@ The plots of the levels, the trim and the settling are drawn by tools/plots.py f
 | Column range | 0.15 V up to 0.1 V above the dark steady level of the pixel |
 | Next stage | 2 pF |
 
-The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the column at the dark steady level of the soft reset, which the pixel reaches after many dark rows: 0.866, 0.648 and 1.065 V at tt, ss_cold and ff_hot (model bench, `.ci/run` of commit 97e65e3). The follower tracks at least 0.19 V above it at every corner and crossing (row follower_headroom_crossings).
+The column must stay at 0.15 V or more while either capacitor holds a level, because the follower of the buffer loses its accuracy below that (row follower_bottom). The top of the range is the column at the dark steady level of the soft reset, which the pixel reaches after many dark rows: 0.866, 0.648 and 1.065 V at tt, ss_cold and ff_hot (model bench, `.ci/run` of commit 97e65e3). The follower tracks at least 0.19 V above it at every signed-off corner and crossing (row follower_headroom_crossings).
+
+The skewed corners are not signed off, and the column range does not hold there (`make skew-corners` at commit e2a5991 and hand-run copies of its deck, doc/notes/skewed-corners.md):
+
+- At sf when cold the buffer's input range ends below the dark steady column, so the dark level is not read: the follower's top is 0.90 V against a dark column of 0.920 V at -20 C and 1.71 V (read from the part of the sweep that converged, since the sweep stops converging just above it where the output leaves for the supply), and 1.08 V against 1.088 V at 1.89 V. Above its top the output runs to the supply. At sf the kit's NMOS are fast, which lifts the pixel's column, and its PMOS slow, which lowers the top of the buffer's pfet_01v8_lvt pair. At 27 C the top is 47 mV above the dark column, short of the 0.1 V that the range needs, and at 85 C it is 137 mV or more.
+- At fs the follower's bottom is 0.16 V at -20 C, 0.19 to 0.195 V from 27 to 60 C and 0.14 V at 85 C, against the 0.15 V bottom of the column range.
 
 ## Row sequence
 
@@ -57,6 +63,7 @@ One `start` pulse runs one row. Cycles are counted from the edge that takes `sta
 - The pixel stays selected until SHARE ends, and s2 opens 2 us before pix_sel falls.
 - A `start` during a row is ignored. A start held high runs rows back to back every 5.6 us.
 - Between rows the load current is steered to vdd, so the load stays saturated.
+- After power-up, hold rst_n low until the supply is up and for 15 us more, and discard the first row. Rows started while the buffer's bias is still settling read wrong levels: after a 0.1 us supply ramp the buffer comes within 2 mV of its input 4.6 to 9.7 us after the ramp ends (ff_hot to ss_cold), and after a 10 us ramp 0.3 to 3.5 us after it (`make powerup` at commit e2a5991, doc/notes/power-up.md). The first row has no integration behind it in any case, because a row integrates from the soft reset of the row before. The trim procedure's priming row is that row, so trim starts after it.
 
 ![Settling](plots/settling.png)
 
@@ -235,5 +242,7 @@ The drawn sampling core is 10821 um2 and the drawn buffer 66025 um2 (signoff/cor
 - The column remembers a bright row: read after a 150 pA row, a dark row swings 59 uV more and its DC error moves 52 uV, while the column load's filtered gate recovers (doc/notes/readout-steady-levels.md).
 - A dim pixel's DC level takes hundreds of rows at tt and thousands at ss_cold to settle after a change of light.
 - The swing noise misses the 200 uV stretch row (214.8 uV at tt), which gates nothing.
+- The skewed corners sf and fs are not signed off, and the column range does not hold at sf when cold or at fs below about 80 C (Operating conditions).
+- The first row after power-up is discarded (Row sequence).
 
 The first three stand in signoff/pending with their figures.
