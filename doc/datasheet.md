@@ -242,7 +242,7 @@ The drawn sampling core is 10821 um2 and the drawn buffer 66025 um2 (signoff/cor
 - The column remembers a bright row: read after a 150 pA row, a dark row swings 59 uV more and its DC error moves 52 uV, while the column load's filtered gate recovers (doc/notes/readout-steady-levels.md).
 - A dim pixel's DC level takes hundreds of rows at tt and thousands at ss_cold to settle after a change of light.
 - The swing noise misses the 200 uV stretch row (214.8 uV at tt), which gates nothing.
-- The skewed corners sf and fs are not signed off, and the column range does not hold at sf when cold or at fs below about 80 C (Operating conditions).
+- The skewed corners sf and fs are not signed off, and the column range does not hold at sf at -20 and 27 C, nor at fs from -20 to about 80 C (Operating conditions).
 - The first row after power-up is discarded (Row sequence).
 
 The first three stand in signoff/pending with their figures.
