@@ -12,7 +12,7 @@
 .param bottom_level=0.15
 .param top_level={dark_col + 0.1}
 
-.subckt powerup_follower in_level out vdd vss ramp=0.1u level=0.5
+.subckt powerup_follower in out vdd vss ramp=0.1u level=0.5
 Xref ibias vdd vss reference_up ramp={ramp}
 Xbias ibias ib_load ib vdd vss bias
 Rload ib_load vss 200k $ stands in for the column load diode
@@ -24,8 +24,6 @@ Xbuf in out out ib low low low low high vdd vss buffer
 Cwire_in in vss 0.5f $ wire estimate, selector beside the buffer
 Cwire_out out vss 20f $ wire estimate, about 100 um to the pin
 Cnext out vss 2p $ the next stage
-* the input as a node that the control block reads
-Ein in_level vss in vss 1
 .ends powerup_follower
 
 * The reference of benches/reference.spice with its bandgap rising over the supply's ramp
@@ -56,7 +54,9 @@ tran 10n 40u 0 10n uic
 * For each follower, the last time at which out - in lies more than 2 mV from its value at the
 * end of the run, counted from the end of its supply's ramp (the .params fast and slow); the end
 * value itself, which a follower that locks up would show; and the drift over the last 10 us,
-* which a follower still settling at the end would show.
+* which a follower still settling at the end would show. A follower already inside the band
+* when its ramp ends reads 0. ramp_end repeats the .params fast and slow, which the control
+* language cannot read, for the followers in the order fb, ft, sb, st.
 compose ramp_end values 0.1e-6 0.1e-6 10e-6 10e-6
 let t = time
 let n = length(t)
@@ -88,6 +88,9 @@ foreach name fb ft sb st
     let k = k - 1
   end
   let ready_all[i] = (last - ramp_end[i]) * 1e6
+  if last < ramp_end[i]
+    let ready_all[i] = 0
+  end
   let i = i + 1
 end
 let fast_bottom_us = ready_all[0]
