@@ -261,4 +261,4 @@ A reading of the datasheet against what a user would do gave two cases that no b
      - major, for the first rows after power-up
      - A row started at once after power-up. The buffer's bias chain is still settling, and the first row has no integration behind it.
      - The datasheet's Row sequence holds rst_n low until the supply is up and 15 us more, and discards the first row, which the trim procedure already spends on priming (doc/notes/power-up.md).
-     - ``make powerup`` at commit e2a5991, outside CI: the follower comes within 2 mV of its input 4.6 to 9.7 us after a 0.1 us supply ramp and 0.3 to 3.5 us after a 10 us ramp, over tt, ss_cold and ff_hot, with no lock-up. Stated.
+     - ``make powerup`` at commit b4b5b77, outside CI: the follower comes within 2 mV of its input 4.6 to 9.7 us after a 0.1 us supply ramp and 0.3 to 3.5 us after a 10 us ramp, over tt, ss_cold and ff_hot, with no lock-up. Stated.

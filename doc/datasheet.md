@@ -63,7 +63,7 @@ One `start` pulse runs one row. Cycles are counted from the edge that takes `sta
 - The pixel stays selected until SHARE ends, and s2 opens 2 us before pix_sel falls.
 - A `start` during a row is ignored. A start held high runs rows back to back every 5.6 us.
 - Between rows the load current is steered to vdd, so the load stays saturated.
-- After power-up, hold rst_n low until the supply is up and for 15 us more, and discard the first row. Rows started while the buffer's bias is still settling read wrong levels: after a 0.1 us supply ramp the buffer comes within 2 mV of its input 4.6 to 9.7 us after the ramp ends (ff_hot to ss_cold), and after a 10 us ramp 0.3 to 3.5 us after it (`make powerup` at commit e2a5991, doc/notes/power-up.md). The first row has no integration behind it in any case, because a row integrates from the soft reset of the row before. The trim procedure's priming row is that row, so trim starts after it.
+- After power-up, hold rst_n low until the supply is up and for 15 us more, and discard the first row. Rows started while the buffer's bias is still settling read wrong levels: after a 0.1 us supply ramp the buffer comes within 2 mV of its input 4.6 to 9.7 us after the ramp ends (ff_hot to ss_cold), and after a 10 us ramp 0.3 to 3.5 us after it (`make powerup` at commit b4b5b77, doc/notes/power-up.md). The first row has no integration behind it in any case, because a row integrates from the soft reset of the row before. The trim procedure's priming row is that row, so trim starts after it.
 
 ![Settling](plots/settling.png)
 

@@ -4,7 +4,7 @@ No bench of signoff/gritta.toml starts from an unpowered column: every one start
 
 ## The buffer's bias
 
-benches/powerup.sp (`make powerup`, at commit e2a5991) starts every node at 0 V and ramps the supply in 0.1 us and in 10 us. The bench reference's bandgap and the follower's input rise with the supply. Each follower has its own reference and bias, reads 0.15 V or the dark steady column plus 0.1 V through 1 kOhm, and drives the 2 pF next stage. The figure is the last time at which out - in lies more than 2 mV from its value at the end of the 40 us run, counted from the end of the ramp; the drawn buffer is simulated as extracted.
+benches/powerup.sp (`make powerup`, at commit b4b5b77) starts every node at 0 V and ramps the supply in 0.1 us and in 10 us. The bench reference's bandgap and the follower's input rise with the supply. Each follower has its own reference and bias, reads 0.15 V or the dark steady column plus 0.1 V through 1 kOhm, and drives the 2 pF next stage. The figure is the last time at which out - in lies more than 2 mV from its value at the end of the 40 us run, counted from the end of the ramp; the drawn buffer is simulated as extracted.
 
 | Corner | After a 0.1 us ramp (us) | After a 10 us ramp (us) | out - in at the end (mV) |
 |---|---|---|---|
